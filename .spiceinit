@@ -1,0 +1,3 @@
+* .spiceinit   ngspice start-up for project runs
+set ngbehavior=hsa
+set num_threads=1

@@ -1,0 +1,43 @@
+# ============================================================================
+# Makefile   build, tests and sign-off of the lonbit macro
+# ============================================================================
+
+PYTHON  := .venv/bin/python
+SIGNOFF := signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv build test checkerboard signoff clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+venv: .venv/done
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+include mk/*.mk
+
+# ----------------------------------------------------------------------------
+# Top-level targets
+# ----------------------------------------------------------------------------
+
+build: venv $(BUILD_TARGETS)
+
+test: build
+	$(PYTHON) -m pytest -q
+
+checkerboard: build
+	$(SIGNOFF) sim signoff/lonbit.toml macro_cosim --corner tt
+
+signoff: build
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+* ============================================================================
+* row_decoder.sp   NAND-NOR row decoder with wordline drivers
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Address buffer
+* ----------------------------------------------------------------------------
+
+.subckt row_decoder_address a a_t a_c vdd vss
+Xc_n   a_c   a     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, one gate on the address net
+Xc_p   a_c   a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the nfet
+Xt_n   a_t   a_c   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two NAND gates of load
+Xt_p   a_t   a_c   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the nfet
+.ends row_decoder_address
+
+* ----------------------------------------------------------------------------
+* Predecode NAND, active-low output
+* ----------------------------------------------------------------------------
+
+.subckt row_decoder_nand2 a b y vdd vss
+Xna    y     a     mid   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x for the two-high stack
+Xnb    mid   b     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as above
+Xpa    y     a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one pfet alone pulls up
+Xpb    y     b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as above
+.ends row_decoder_nand2
+
+* ----------------------------------------------------------------------------
+* Row select NOR and wordline driver
+* ----------------------------------------------------------------------------
+* The NOR is active high. Its third input is the replica-delayed wl_en,
+* active low. The first inverter stays on vdd so that an underdriven
+* vdd_wl still turns the last pfet fully off.
+
+.subckt row_decoder_row lo_n hi_n en_n wl vdd vdd_wl vss
+Xna    sel   lo_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one nfet alone pulls down
+Xnb    sel   hi_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as above
+Xnc    sel   en_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as above
+Xpa    s1    lo_n  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ three-high stack, 3x
+Xpb    s2    hi_n  s1    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ as above
+Xpc    sel   en_n  s2    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ latest input nearest the output
+Xin    sel_b sel   vss   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78 ps=1.78   $ taper stage, about 1/3 of the last
+Xip    sel_b sel   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98 ps=2.98   $ 2x the nfet
+Xwn    wl    sel_b vss   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58   $ 40 fF wordline, fall within about 60 ps
+Xwp    wl    sel_b vdd_wl vdd sky130_fd_pr__pfet_01v8 w=3.6  l=0.15 ad=1.044  as=1.044  pd=7.78 ps=7.78   $ rise within about 100 ps at ss
+.ends row_decoder_row
+
+* ----------------------------------------------------------------------------
+* Decoder
+* ----------------------------------------------------------------------------
+
+.subckt row_decoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
++ wl10 wl11 wl12 wl13 wl14 wl15 vdd vdd_wl vss
+
+* address buffers
+Xa0    a0     a0_t   a0_c   vdd vss  row_decoder_address
+Xa1    a1     a1_t   a1_c   vdd vss  row_decoder_address
+Xa2    a2     a2_t   a2_c   vdd vss  row_decoder_address
+Xa3    a3     a3_t   a3_c   vdd vss  row_decoder_address
+
+* predecode of a1 a0
+Xlo0   a1_c   a0_c   lo0_n  vdd vss  row_decoder_nand2
+Xlo1   a1_c   a0_t   lo1_n  vdd vss  row_decoder_nand2
+Xlo2   a1_t   a0_c   lo2_n  vdd vss  row_decoder_nand2
+Xlo3   a1_t   a0_t   lo3_n  vdd vss  row_decoder_nand2
+
+* predecode of a3 a2
+Xhi0   a3_c   a2_c   hi0_n  vdd vss  row_decoder_nand2
+Xhi1   a3_c   a2_t   hi1_n  vdd vss  row_decoder_nand2
+Xhi2   a3_t   a2_c   hi2_n  vdd vss  row_decoder_nand2
+Xhi3   a3_t   a2_t   hi3_n  vdd vss  row_decoder_nand2
+
+* wl_en replica path
+* The replica carries all sixteen rows against four on a predecode line,
+* so it settles after the address at every corner.
+Xen    wl_en  en_t   en_c   vdd vss  row_decoder_address
+Xenp   en_t   vdd    en_n   vdd vss  row_decoder_nand2
+
+* rows
+Xrow0  lo0_n  hi0_n  en_n  wl0   vdd vdd_wl vss  row_decoder_row
+Xrow1  lo1_n  hi0_n  en_n  wl1   vdd vdd_wl vss  row_decoder_row
+Xrow2  lo2_n  hi0_n  en_n  wl2   vdd vdd_wl vss  row_decoder_row
+Xrow3  lo3_n  hi0_n  en_n  wl3   vdd vdd_wl vss  row_decoder_row
+Xrow4  lo0_n  hi1_n  en_n  wl4   vdd vdd_wl vss  row_decoder_row
+Xrow5  lo1_n  hi1_n  en_n  wl5   vdd vdd_wl vss  row_decoder_row
+Xrow6  lo2_n  hi1_n  en_n  wl6   vdd vdd_wl vss  row_decoder_row
+Xrow7  lo3_n  hi1_n  en_n  wl7   vdd vdd_wl vss  row_decoder_row
+Xrow8  lo0_n  hi2_n  en_n  wl8   vdd vdd_wl vss  row_decoder_row
+Xrow9  lo1_n  hi2_n  en_n  wl9   vdd vdd_wl vss  row_decoder_row
+Xrow10 lo2_n  hi2_n  en_n  wl10  vdd vdd_wl vss  row_decoder_row
+Xrow11 lo3_n  hi2_n  en_n  wl11  vdd vdd_wl vss  row_decoder_row
+Xrow12 lo0_n  hi3_n  en_n  wl12  vdd vdd_wl vss  row_decoder_row
+Xrow13 lo1_n  hi3_n  en_n  wl13  vdd vdd_wl vss  row_decoder_row
+Xrow14 lo2_n  hi3_n  en_n  wl14  vdd vdd_wl vss  row_decoder_row
+Xrow15 lo3_n  hi3_n  en_n  wl15  vdd vdd_wl vss  row_decoder_row
+
+.ends row_decoder

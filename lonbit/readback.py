@@ -1,0 +1,317 @@
+# ============================================================================
+# readback.py   figures of the decoder and macro testbenches
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lonbit import stimulus
+
+WORDS = stimulus.WORDS
+BITS = stimulus.BITS
+
+# logic thresholds, as shares of vdd
+HIGH = 0.8
+LOW = 0.2
+
+# local sense enable inside each column
+SENSE_ENABLE_NODE = "xcore.xcolumn{bit}.xsense.enable"
+
+
+class WaveformError(ValueError):
+    """A waveform file that cannot be read or lacks an event."""
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+
+def load_waves(path, required):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WaveformError(f"{path}:1: empty waveform file")
+
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise WaveformError(f"{path}:1: header must start with 'time'")
+    for name in required:
+        if name not in names:
+            raise WaveformError(f"{path}:1: column {name} missing")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two time points")
+
+    data = np.array(rows)
+    if np.any(~np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def value_at(waves, name, time):
+    times = waves["time"]
+    if time < times[0] or time > times[-1]:
+        raise WaveformError(f"{name}: no value at {time * 1e9:.3f} ns, outside the run")
+    return float(np.interp(time, times, waves[name]))
+
+
+def crossing(waves, name, level, start, stop, rising, last=False):
+    """Time at which a waveform crosses level inside [start, stop]."""
+    times = waves["time"]
+    values = waves[name]
+    inside = np.nonzero((times >= start) & (times <= stop))[0]
+    if len(inside) < 2:
+        raise WaveformError(f"{name}: no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    first, end = inside[0], inside[-1]
+    above = values[first:end + 1] >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(edges) == 0:
+        return None
+    index = first + (edges[-1] if last else edges[0])
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def logic_level(voltage, vdd):
+    """1, 0 or None for a level between the thresholds."""
+    if voltage >= HIGH * vdd:
+        return 1
+    if voltage <= LOW * vdd:
+        return 0
+    return None
+
+
+def supply_voltage(environ=os.environ):
+    text = environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise WaveformError("SIGNOFF_VDD is not set")
+    return float(text)
+
+# ----------------------------------------------------------------------------
+# Decoder walk
+# ----------------------------------------------------------------------------
+# Address k is applied at 1.0 + 2.5 k ns with wl_en rising, and wl_en falls
+# 1.25 ns later. Each step is sampled once with wl_en high, once low.
+
+DECODER_START = 1.0e-9
+DECODER_STEP = 2.5e-9
+DECODER_SELECTED_AT = 1.1e-9
+DECODER_IDLE_AT = 2.4e-9
+
+
+def decoder_figures(waves, vdd):
+    idle_total = 0
+    selected_counts = []
+    wrong = 0
+    delays = []
+    for address in range(WORDS):
+        start = DECODER_START + address * DECODER_STEP
+        selected = [word for word in range(WORDS)
+                    if value_at(waves, f"v(wl{word})", start + DECODER_SELECTED_AT) > vdd / 2]
+        idle = [word for word in range(WORDS)
+                if value_at(waves, f"v(wl{word})", start + DECODER_IDLE_AT) > vdd / 2]
+        selected_counts.append(len(selected))
+        idle_total += len(idle)
+        if selected != [address]:
+            wrong += 1
+        enable = crossing(waves, "v(wl_en)", vdd / 2, start - 0.2e-9, start + 0.6e-9, rising=True)
+        rise = crossing(waves, f"v(wl{address})", vdd / 2, start - 0.2e-9,
+                        start + DECODER_SELECTED_AT, rising=True)
+        if enable is not None and rise is not None:
+            delays.append(rise - enable)
+        else:
+            wrong += 1
+
+    peak = 0.0
+    for address in range(WORDS):
+        start = DECODER_START + address * DECODER_STEP
+        mask = (waves["time"] >= start) & (waves["time"] < start + DECODER_STEP)
+        for word in range(WORDS):
+            if word != address:
+                peak = max(peak, float(np.max(waves[f"v(wl{word})"][mask])))
+
+    return {
+        "idle_wordlines": idle_total,
+        "selected_wordlines_min": min(selected_counts),
+        "selected_wordlines_max": max(selected_counts),
+        "wrong_wordlines": wrong,
+        "wordline_delay": max(delays) * 1e9 if delays else float("nan"),
+        "unselected_peak": peak * 1e3,
+    }
+
+# ----------------------------------------------------------------------------
+# Macro readback
+# ----------------------------------------------------------------------------
+
+
+def read_errors(waves, accesses, vdd):
+    """Bits read wrong or undecided, sampled just before the next access."""
+    errors = 0
+    for index, word, data in stimulus.expected_reads(accesses):
+        sample = stimulus.e0_time(index + 1) - stimulus.SAMPLE_BEFORE_NEXT
+        for bit in range(BITS):
+            level = logic_level(value_at(waves, f"v(dout{bit})", sample), vdd)
+            if level != (data >> bit) & 1:
+                errors += 1
+    return errors
+
+
+def sense_times(waves, accesses, vdd, bit):
+    """Local sense enable rise of each read in one column."""
+    node = f"v({SENSE_ENABLE_NODE.format(bit=bit)})"
+    times = []
+    for index, word, data in stimulus.expected_reads(accesses):
+        start = stimulus.e0_time(index)
+        found = crossing(waves, node, vdd / 2, start, stimulus.e0_time(index + 1), rising=True)
+        if found is None:
+            raise WaveformError(f"{node}: no sense enable in the read at {start * 1e9:.2f} ns")
+        times.append(found)
+    return times
+
+
+def smallest_split(waves, accesses, vdd):
+    """Smallest bitline split at sense enable in mV, positive when it reads right."""
+    reads = stimulus.expected_reads(accesses)
+    smallest = None
+    for bit in range(BITS):
+        for (index, word, data), fire in zip(reads, sense_times(waves, accesses, vdd, bit)):
+            split = value_at(waves, f"v(xcore.bl{bit})", fire) - value_at(waves, f"v(xcore.blb{bit})", fire)
+            if not (data >> bit) & 1:
+                split = -split
+            smallest = split if smallest is None else min(smallest, split)
+    return smallest * 1e3
+
+
+def access_time(waves, accesses, vdd):
+    """Slowest e0 to the last crossing of a dout bit to its read value, in ns."""
+    slowest = None
+    for index, word, data in stimulus.expected_reads(accesses):
+        start = stimulus.e0_time(index)
+        clock = crossing(waves, "v(clk)", vdd / 2, start - 0.5e-9, start + 0.5e-9, rising=True)
+        if clock is None:
+            raise WaveformError(f"v(clk): no rising edge near {start * 1e9:.2f} ns")
+        stop = stimulus.e0_time(index + 1) - stimulus.SAMPLE_BEFORE_NEXT
+        for bit in range(BITS):
+            rising = bool((data >> bit) & 1)
+            settled = crossing(waves, f"v(dout{bit})", vdd / 2, start, stop, rising, last=True)
+            if settled is None:
+                raise WaveformError(f"v(dout{bit}): did not reach its read value after {start * 1e9:.2f} ns")
+            delay = settled - clock
+            slowest = delay if slowest is None else max(slowest, delay)
+    return slowest * 1e9
+
+
+def supply_energy(waves, name, vdd, start, stop):
+    """Energy drawn from a supply source between two times, in J."""
+    times = waves["time"]
+    mask = (times >= start) & (times <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise WaveformError(f"{name}: no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    # a source delivering power carries negative current in SPICE
+    return -vdd * float(np.trapezoid(waves[name][mask], times[mask]))
+
+
+def cells_figures(waves, accesses, vdd):
+    start = stimulus.e0_time(0)
+    stop = stimulus.e0_time(len(accesses))
+    core = supply_energy(waves, "i(vcore)", vdd, start, stop)
+    sequencer = supply_energy(waves, "i(vsequencer)", vdd, start, stop)
+    total = core + sequencer
+
+    wordline = []
+    sense = []
+    for (index, word, data), fire in zip(stimulus.expected_reads(accesses),
+                                         sense_times(waves, accesses, vdd, BITS - 1)):
+        e0 = stimulus.e0_time(index)
+        clock_rise = crossing(waves, "v(clk)", vdd / 2, e0 - 0.5e-9, e0 + 0.5e-9, rising=True)
+        clock_fall = crossing(waves, "v(clk)", vdd / 2, e0 + 0.5e-9, e0 + stimulus.PERIOD, rising=False)
+        rise = crossing(waves, f"v(xcore.wl{word})", vdd / 2, e0, e0 + stimulus.PERIOD, rising=True)
+        if clock_rise is None or clock_fall is None or rise is None:
+            raise WaveformError(f"read at {e0 * 1e9:.2f} ns: clock edge or wordline rise missing")
+        wordline.append(rise - clock_rise)
+        sense.append(fire - clock_fall)
+
+    return {
+        "access_time": access_time(waves, accesses, vdd),
+        "bitline_split": smallest_split(waves, accesses, vdd),
+        "energy_per_access": total / len(accesses) * 1e12,
+        "sequencer_energy": sequencer / len(accesses) * 1e12,
+        "sequencer_share": sequencer / total * 100,
+        "e0_to_wordline": max(wordline) * 1e9,
+        "e1_to_sense_enable": max(sense) * 1e9,
+    }
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+FILES = {"decoder": "decoder.txt", "checkerboard": "macro.txt", "onehot": "macro.txt",
+         "cells": "macro.txt"}
+
+
+def figures(mode, folder, vdd):
+    if mode not in FILES:
+        raise WaveformError(f"unknown mode {mode}")
+    path = Path(folder) / FILES[mode]
+    if mode == "decoder":
+        names = ["v(wl_en)"] + [f"v(wl{word})" for word in range(WORDS)]
+        return decoder_figures(load_waves(path, names), vdd)
+
+    accesses = stimulus.PATTERNS[mode]()
+    names = [f"v(dout{bit})" for bit in range(BITS)]
+    names += [f"v(xcore.bl{bit})" for bit in range(BITS)]
+    names += [f"v(xcore.blb{bit})" for bit in range(BITS)]
+    names += [f"v({SENSE_ENABLE_NODE.format(bit=bit)})" for bit in range(BITS)]
+    if mode == "cells":
+        names += ["v(clk)", "i(vcore)", "i(vsequencer)", "v(xcore.wl0)", "v(xcore.wl15)"]
+    waves = load_waves(path, names)
+    result = {
+        "read_errors": read_errors(waves, accesses, vdd),
+        "bitline_split": smallest_split(waves, accesses, vdd),
+    }
+    if mode == "cells":
+        result.update(cells_figures(waves, accesses, vdd))
+    return result
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m lonbit.readback decoder|checkerboard|onehot|cells", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("readback: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = figures(argv[1], folder, supply_voltage())
+    except WaveformError as error:
+        print(f"readback: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,11 @@
+# ============================================================================
+# core.mk   generated core netlist and bench stimulus
+# ============================================================================
+
+.PHONY: netlist stimulus
+
+netlist: venv
+	$(PYTHON) -m lonbit.netlist cells/sram_core.sp
+
+stimulus: venv
+	$(PYTHON) -m lonbit.stimulus tb/include
