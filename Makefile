@@ -3,6 +3,8 @@
 # ============================================================================
 
 PYTHON  := .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 SIGNOFF := signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -1,0 +1,120 @@
+sense_offset   input offset of the sense amplifier
+* ============================================================================
+* sense_offset.sp   signed sense amplifier offset by successive approximation
+* ============================================================================
+
+.param differential=0
+
+* ----------------------------------------------------------------------------
+* Supply and stimulus
+* ----------------------------------------------------------------------------
+* The bitlines sit at vdd - 0.1 V, the middle of the 0.3 V below vdd in which
+* they are sensed. Each is a 30 fF bitline charged through 1 MOhm, so it takes
+* its level from the operating point and then floats through the decision, as
+* a bitline does once its precharge is off. The kickback stays on it.
+
+Vsupply  vdd         0  {vdd}
+
+Vbl      bl_source   0  {vdd - 0.1 + 0.5e-3*differential}
+Vblb     blb_source  0  {vdd - 0.1 - 0.5e-3*differential}
+Rbl      bl_source   bl   1meg
+Rblb     blb_source  blb  1meg
+Cbl      bl          0  30f
+Cblb     blb         0  30f
+
+Vsae     sae_source  0  pwl(0 0 200p 0 280p {vdd} 3100p {vdd} 3180p 0)
+Rsae     sae_source  sae  1k
+
+Xdut     bl blb sae dout vdd 0 sense_amp
+Cdout    dout        0  10f
+
+* Start the output latch at dout = 0, away from its metastable operating point.
+.ic v(xdut.q)=0 v(xdut.q_n)={vdd}
+
+* ----------------------------------------------------------------------------
+* Search
+* ----------------------------------------------------------------------------
+* differential is v(bl) - v(blb) in mV. dout = 1 says the amplifier took bl
+* as the higher, so the trip point lies below the trial. The offset is the
+* source in series with the bl input that would move an ideal amplifier's trip
+* point to the one found. A +10 mV source whose positive end faces the bl pin
+* moves the trip point to -10 mV and so reads offset = +10 mV.
+*
+* Eleven halvings of 128 mV leave a 62.5 uV interval. The trials sit half of
+* that off zero, because a nominal amplifier tried at exactly zero is
+* balanced and, with no noise in ngspice, never resolves.
+*
+* Each decision is read 2.8 ns after sae rises. Near the trip point the latch
+* regenerates slowly at ss and sf (cold, 1.62 V, about 150 ps for each factor
+* of e), and a trial within a few nanovolts of it still needs about 2 ns.
+* A 10 ps step reads within 0.2 mV of a 2 ps one (three samples at sf).
+
+.control
+let bottom = -64.03125
+let top    = 63.96875
+let low    = bottom
+let high   = top
+let steps  = 11
+let step   = 0
+let failed = 0
+
+while step lt steps
+  let trial = (low + high) / 2
+  alterparam differential = $&trial
+  reset
+  tran 10p 4n
+
+  * decision before sae falls, hold after, kept out of the printed figures
+  let rail          = -1
+  let dout_decided  = -1
+  let set_decided   = -1
+  let reset_decided = -1
+  let dout_held     = -1
+  meas tran rail          find v(vdd)          at=3n > /dev/null
+  meas tran dout_decided  find v(dout)         at=3n > /dev/null
+  meas tran set_decided   find v(xdut.set_n)   at=3n > /dev/null
+  meas tran reset_decided find v(xdut.reset_n) at=3n > /dev/null
+  meas tran dout_held     find v(dout)         at=3.9n > /dev/null
+
+  * each node within a tenth of vdd of a rail, dout agreeing with the StrongARM
+  let dout_high  = dout_decided gt 0.9*rail and dout_decided lt 1.1*rail
+  let dout_low   = dout_decided gt -0.1*rail and dout_decided lt 0.1*rail
+  let held_high  = dout_held gt 0.9*rail and dout_held lt 1.1*rail
+  let held_low   = dout_held gt -0.1*rail and dout_held lt 0.1*rail
+  let set_high   = set_decided gt 0.9*rail and set_decided lt 1.1*rail
+  let set_low    = set_decided gt -0.1*rail and set_decided lt 0.1*rail
+  let reset_high = reset_decided gt 0.9*rail and reset_decided lt 1.1*rail
+  let reset_low  = reset_decided gt -0.1*rail and reset_decided lt 0.1*rail
+  let took_bl    = dout_high and held_high and set_low and reset_high
+  let took_blb   = dout_low and held_low and reset_low and set_high
+  let resolved   = rail gt 0 and (took_bl or took_blb)
+  if resolved = 0
+    echo "Error: sense_offset step $&step at $&trial mV did not resolve"
+    let failed = 1
+    break
+  end
+
+  if took_bl
+    let high = trial
+  else
+    let low = trial
+  end
+  let step = step + 1
+end
+
+* a trip point outside the range never moves one bound
+if failed = 0
+  if low eq bottom or high eq top
+    echo "Error: sense_offset trip point outside -64 to +64 mV"
+    let failed = 1
+  end
+end
+if failed
+  quit 1
+end
+
+let offset = -(low + high) / 2
+print offset
+.endc
+
+.end
