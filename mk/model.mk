@@ -1,0 +1,28 @@
+# ============================================================================
+# model.mk   margin model sizing and the two-state record
+# ============================================================================
+# Nothing here joins BUILD_TARGETS. The device sweeps behind the model take a
+# few minutes, so they run only on request.
+
+.PHONY: size size-check state-correlation
+
+MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
+
+# ----------------------------------------------------------------------------
+# Cell sizing
+# ----------------------------------------------------------------------------
+
+size: venv
+	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs 2
+
+size-check: venv
+	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs 2 \
+		--check cells/bitcell.sp
+
+# ----------------------------------------------------------------------------
+# Both states of one sample, fs at 1.62 V
+# ----------------------------------------------------------------------------
+
+state-correlation: venv
+	$(MODEL_ENV) $(PYTHON) -m lonbit.state_correlation --corner fs --vdd 1.62 \
+		--samples 30 --jobs 2 --out build/model/state_correlation
