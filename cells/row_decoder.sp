@@ -2,15 +2,19 @@
 * row_decoder.sp   NAND-NOR row decoder with wordline drivers
 * ============================================================================
 
+* Every pfet of the decoder is 0.18 um long.
+* At ff and 105 C a 0.15 um pfet_01v8 leaks about 110 nA per um and a
+* 0.18 um one about 6 nA per um.
+
 * ----------------------------------------------------------------------------
 * Address buffer
 * ----------------------------------------------------------------------------
 
 .subckt row_decoder_address a a_t a_c vdd vss
 Xc_n   a_c   a     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, one gate on the address net
-Xc_p   a_c   a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the nfet
+Xc_p   a_c   a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the nfet
 Xt_n   a_t   a_c   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two NAND gates of load
-Xt_p   a_t   a_c   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the nfet
+Xt_p   a_t   a_c   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x the nfet
 .ends row_decoder_address
 
 * ----------------------------------------------------------------------------
@@ -20,8 +24,8 @@ Xt_p   a_t   a_c   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 .subckt row_decoder_nand2 a b y vdd vss
 Xna    y     a     mid   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 2x for the two-high stack
 Xnb    mid   b     vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as above
-Xpa    y     a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one pfet alone pulls up
-Xpb    y     b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as above
+Xpa    y     a     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one pfet alone pulls up
+Xpb    y     b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as above
 .ends row_decoder_nand2
 
 * ----------------------------------------------------------------------------
@@ -35,13 +39,13 @@ Xpb    y     b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 Xna    sel   lo_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one nfet alone pulls down
 Xnb    sel   hi_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as above
 Xnc    sel   en_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as above
-Xpa    s1    lo_n  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ three-high stack, 3x
-Xpb    s2    hi_n  s1    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ as above
-Xpc    sel   en_n  s2    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ latest input nearest the output
+Xpa    s1    lo_n  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ three-high stack, 3x
+Xpb    s2    hi_n  s1    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ as above
+Xpc    sel   en_n  s2    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ latest input nearest the output
 Xin    sel_b sel   vss   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78 ps=1.78   $ taper stage, about 1/3 of the last
-Xip    sel_b sel   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98 ps=2.98   $ 2x the nfet
+Xip    sel_b sel   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.18 ad=0.348  as=0.348  pd=2.98 ps=2.98   $ 2x the nfet
 Xwn    wl    sel_b vss   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58   $ 40 fF wordline, fall within about 60 ps
-Xwp    wl    sel_b vdd_wl vdd sky130_fd_pr__pfet_01v8 w=3.6  l=0.15 ad=1.044  as=1.044  pd=7.78 ps=7.78   $ rise within about 100 ps at ss
+Xwp    wl    sel_b vdd_wl vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.18 ad=1.218  as=1.218  pd=8.98 ps=8.98   $ rise within about 100 ps at ss
 .ends row_decoder_row
 
 * ----------------------------------------------------------------------------

@@ -2,6 +2,10 @@
 * sense_amp.sp   StrongARM sense amplifier with SR output latch
 * ============================================================================
 
+* Every pfet that is off across the full supply in standby is 0.18 um long.
+* At ff and 105 C a 0.15 um pfet_01v8 leaks about 110 nA per um and a
+* 0.18 um one about 6 nA per um.
+
 .subckt sense_amp bl blb sae dout vdd vss
 
 * ----------------------------------------------------------------------------
@@ -11,7 +15,7 @@
 Xsae_n        sae_n         sae           vss       vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ the only load on the shared sae net
 Xsae_p        sae_n         sae           vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ twice the nfet for an even trip point
 Xenable_n     enable        sae_n         vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ starts precharge, not timing critical
-Xenable_p     enable        sae_n         vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ fires the tail and four precharge gates, about 6 fF
+Xenable_p     enable        sae_n         vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ fires the tail and four precharge gates, about 6 fF
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
@@ -21,10 +25,10 @@ Xenable_p     enable        sae_n         vdd       vdd sky130_fd_pr__pfet_01v8 
 Xtail         tail          enable        vss       vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ weak, so the input pair stays near saturation and latch mismatch counts less
 Xinput_bl     drain_bl      bl            tail      vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58 ps=4.58 $ 6.2 mV Vth sigma each, about 5 fF on the bitline
 Xinput_blb    drain_blb     blb           tail      vss sky130_fd_pr__nfet_01v8 w=2    l=0.3  ad=0.58   as=0.58   pd=4.58 ps=4.58 $ matches the bl input
-Xlatch_n_bl   set_n         reset_n       drain_bl  vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ 8.3 mV sigma, input-referred at 0.6 to 0.7, short to regenerate at ss
-Xlatch_n_blb  reset_n       set_n         drain_blb vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ matches the bl side
-Xlatch_p_bl   set_n         reset_n       vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ mismatch input-referred at below 0.05
-Xlatch_p_blb  reset_n       set_n         vdd       vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ matches the bl side
+Xlatch_n_bl   set_n         reset_n       drain_bl  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ short to regenerate at ss, mismatch input-referred at 0.6 to 0.7
+Xlatch_n_blb  reset_n       set_n         drain_blb vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matches the bl side
+Xlatch_p_bl   set_n         reset_n       vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ mismatch input-referred at below 0.05, small for energy
+Xlatch_p_blb  reset_n       set_n         vdd       vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matches the bl side
 
 * precharge while sae is low
 Xpre_set      set_n         enable        vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ recharges an output in about 0.45 ns at ss
@@ -40,29 +44,29 @@ Xpre_blb      drain_blb     enable        vdd       vdd sky130_fd_pr__pfet_01v8 
 * on the StrongARM outputs that gave the amplifier about 1 mV of hysteresis.
 
 Xset_inv_n    set           set_n         vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum load on the StrongARM output
-Xset_inv_p    set           set_n         vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ high trip point catches the falling output early
-Xset_buf_n    set_latch_n   set           vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two NAND gates, falling edge is critical
-Xset_buf_p    set_latch_n   set           vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ restores set_latch_n during precharge
+Xset_inv_p    set           set_n         vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ high trip point catches the falling output early
+Xset_buf_n    set_latch_n   set           vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two small NAND gates
+Xset_buf_p    set_latch_n   set           vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores set_latch_n during precharge
 Xreset_inv_n  reset         reset_n       vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the set side
-Xreset_inv_p  reset         reset_n       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ matches the set side
-Xreset_buf_n  reset_latch_n reset         vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the set side
-Xreset_buf_p  reset_latch_n reset         vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ matches the set side
+Xreset_inv_p  reset         reset_n       vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ matches the set side
+Xreset_buf_n  reset_latch_n reset         vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the set side
+Xreset_buf_p  reset_latch_n reset         vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the set side
 
 * NAND SR latch, holds dout after sae falls
-Xset_p1       q             set_latch_n   vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ raises q in one stage after set
-Xset_p2       q             q_n           vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ holds q high
-Xset_n1       q             q_n           set_mid   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ stack of two, wide to match the pfet
-Xset_n2       set_mid       set_latch_n   vss       vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ stack of two, wide to match the pfet
-Xreset_p1     q_n           reset_latch_n vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ raises q_n in one stage after reset
-Xreset_p2     q_n           q             vdd       vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ holds q_n high
-Xreset_n1     q_n           q             reset_mid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ pulls q_n under the dout buffer's 4.5 um of gate
-Xreset_n2     reset_mid     reset_latch_n vss       vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ stack of two, wide to match the pfet
+Xset_p1       q             set_latch_n   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ raises q in one stage after set
+Xset_p2       q             q_n           vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ holds q high
+Xset_n1       q             q_n           set_mid   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, 1.3x the pfet
+Xset_n2       set_mid       set_latch_n   vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, 1.3x the pfet
+Xreset_p1     q_n           reset_latch_n vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ raises q_n in one stage after reset
+Xreset_p2     q_n           q             vdd       vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ holds q_n high
+Xreset_n1     q_n           q             reset_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pulls q_n under the dout buffer's 2.5 um of gate
+Xreset_n2     reset_mid     reset_latch_n vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of two, 1.3x the pfet
 
 * ----------------------------------------------------------------------------
 * dout buffer
 * ----------------------------------------------------------------------------
 
-Xdout_n       dout          q_n           vss       vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ 10 fF of dout wire and register in about 90 ps at ss
-Xdout_p       dout          q_n           vdd       vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 $ twice the nfet for equal edges
+Xdout_n       dout          q_n           vss       vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 10 fF of dout wire and register in about 120 ps at ss
+Xdout_p       dout          q_n           vdd       vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for equal edges
 
 .ends sense_amp

@@ -59,10 +59,51 @@ tail weakens the latch's pull on the input pair and brings the 30-sample
 sigma to 12.2 mV at tt and 11.2 mV at ss (sense_offset, 30 samples), above
 the 9 mV that the budget assumed and well under the 30 mV stretch row.
 
-4. Testbenches
+3.3 Sense amplifier energy
+--------------------------
+
+The first macro_cells run at tt gave 6.08 pJ per access against the 6 pJ
+limit. A scratch deck of one column with a supply for each block put the
+sense amplifier at about 200 fJ a read, four times its share of the budget,
+because its latch, output latch and dout buffer were sized for speed alone.
+The latch devices went from 3 and 2 um to 1 um, the output latch and its
+buffers to near minimum and the dout buffer to 0.84/1.68 um. The scratch
+deck then gave 149 fJ a read. The 30-sample offset sigma at tt rose from
+12.2 mV to 18.8 mV (sense_offset, 30 samples), still under the 30 mV stretch
+row. The split at sense enable is near the full supply (section 4.1), so the
+larger offset costs no read margin.
+
+4. Power
+========
+
+4.1 Full bitline swing on reads
+-------------------------------
+
+The cell's read current is 67 uA at ss and 100 uA at tt (cell_margins), four
+to six times the 15 uA floor that the plan's budget assumed, and the
+wordline stays open for about 0.8 ns. Each read therefore discharges one
+bitline of every column almost to ground, and macro_cells at tt measured a
+smallest split of 1.82 V. Reads cost as much bitline energy as writes. The
+cell is already at the kit's smallest width, and a longer access device
+would take the write margin below its budget at fs, so the swing is kept and
+the energy is recovered in the periphery.
+
+4.2 Standby leakage of minimum-length pfets
+-------------------------------------------
+
+The first standby run at ff gave 28.0 uA against the 15 uA limit. A
+scratch sweep at ff, 1.98 V and 105 C gave 108 nA per um of off current for
+a 0.15 um pfet_01v8, 5.8 nA per um at 0.18 um and 0.1 nA per um for a 0.15 um
+nfet_01v8. A sense amplifier alone leaked 0.73 uA and the wordline drivers
+4.7 uA. Every periphery pfet that is off across the full supply in standby
+is now 0.18 um long, and the wordline driver's pfet went from 3.6 to 4.2 um
+to keep its drive. The next standby run at ff gave 2.80 uA, of which the
+sequencer's kit cells draw 0.04 uA.
+
+5. Testbenches
 ==============
 
-4.1 Reads that did not move the outputs
+5.1 Reads that did not move the outputs
 ---------------------------------------
 
 The first macro_cells pattern read word 0 and word 15 twice in the same

@@ -43,8 +43,9 @@ stands in ``signoff/pending``.
      - 28 flops clocked in every period cost 5.1 pJ, so the access took
        7.7 pJ against 6 pJ.
      - blocker
-     - The 22 input registers are clocked through the kit's clock gate only
-       at e0.
+     - The 20 address and data registers are clocked through the kit's
+       clock gate (dlclkp_4) only at e0. cs and we are taken at e0 by the two
+       launch flops, which must clear at e2 and so stay on the control clock.
      - macro_cells at tt feeds the sequencer cells from their own source and
        prints sequencer_energy and sequencer_share beside
        energy_per_access.

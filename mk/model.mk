@@ -6,17 +6,18 @@
 
 .PHONY: size size-check state-correlation
 
-MODEL_ENV := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
+MODEL_ENV  := OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1
+MODEL_JOBS ?= 2
 
 # ----------------------------------------------------------------------------
 # Cell sizing
 # ----------------------------------------------------------------------------
 
 size: venv
-	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs 2
+	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs $(MODEL_JOBS)
 
 size-check: venv
-	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs 2 \
+	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs $(MODEL_JOBS) \
 		--check cells/bitcell.sp
 
 # ----------------------------------------------------------------------------
@@ -25,4 +26,4 @@ size-check: venv
 
 state-correlation: venv
 	$(MODEL_ENV) $(PYTHON) -m lonbit.state_correlation --corner fs --vdd 1.62 \
-		--samples 30 --jobs 2 --out build/model/state_correlation
+		--samples 30 --jobs $(MODEL_JOBS) --out build/model/state_correlation
