@@ -55,7 +55,10 @@ stands in ``signoff/pending``.
      - blocker
      - Every margin is that of the named state q = 0.
      - A unit test of the margin statistic returns 146 mV for 266 mV, 30 mV
-       and correlation -0.6. cell_margins measures q = 0 only.
+       and correlation -0.6. cell_margins measures q = 0 only. ``make
+       state-correlation`` measured both states of 30 samples once at fs and
+       1.62 V, outside CI, and found correlations of -0.65 (read) and +0.35
+       (write).
    * - R4
      - Sizing to mean minus 4 sigma left no room for the 25 mV model error
        or the sampling error of a 30-sample sigma.
