@@ -48,6 +48,11 @@ Cdout    dout        0  10f
 * regenerates slowly at ss and sf (cold, 1.62 V, about 150 ps for each factor
 * of e), and a trial within a few nanovolts of it still needs about 2 ns.
 * A 10 ps step reads within 0.2 mV of a 2 ps one (three samples at sf).
+*
+* A trial that lands within some tens of microvolts of the trip point can
+* still be undecided at ss, so it is tried once more 50 uV higher. The
+* bounds take the level actually tried, so the result stays exact to the
+* final interval.
 
 .control
 let bottom = -64.03125
@@ -57,37 +62,51 @@ let high   = top
 let steps  = 11
 let step   = 0
 let failed = 0
+let nudge  = 0.05
 
 while step lt steps
   let trial = (low + high) / 2
-  alterparam differential = $&trial
-  reset
-  tran 10p 4n
+  let attempt = 0
+  let resolved = 0
 
-  * decision before sae falls, hold after, kept out of the printed figures
-  let rail          = -1
-  let dout_decided  = -1
-  let set_decided   = -1
-  let reset_decided = -1
-  let dout_held     = -1
-  meas tran rail          find v(vdd)          at=3n > /dev/null
-  meas tran dout_decided  find v(dout)         at=3n > /dev/null
-  meas tran set_decided   find v(xdut.set_n)   at=3n > /dev/null
-  meas tran reset_decided find v(xdut.reset_n) at=3n > /dev/null
-  meas tran dout_held     find v(dout)         at=3.9n > /dev/null
+  while attempt lt 2
+    if attempt gt 0
+      let trial = trial + nudge
+    end
+    alterparam differential = $&trial
+    reset
+    tran 10p 4n
 
-  * each node within a tenth of vdd of a rail, dout agreeing with the StrongARM
-  let dout_high  = dout_decided gt 0.9*rail and dout_decided lt 1.1*rail
-  let dout_low   = dout_decided gt -0.1*rail and dout_decided lt 0.1*rail
-  let held_high  = dout_held gt 0.9*rail and dout_held lt 1.1*rail
-  let held_low   = dout_held gt -0.1*rail and dout_held lt 0.1*rail
-  let set_high   = set_decided gt 0.9*rail and set_decided lt 1.1*rail
-  let set_low    = set_decided gt -0.1*rail and set_decided lt 0.1*rail
-  let reset_high = reset_decided gt 0.9*rail and reset_decided lt 1.1*rail
-  let reset_low  = reset_decided gt -0.1*rail and reset_decided lt 0.1*rail
-  let took_bl    = dout_high and held_high and set_low and reset_high
-  let took_blb   = dout_low and held_low and reset_low and set_high
-  let resolved   = rail gt 0 and (took_bl or took_blb)
+    * decision before sae falls, hold after, kept out of the printed figures
+    let rail          = -1
+    let dout_decided  = -1
+    let set_decided   = -1
+    let reset_decided = -1
+    let dout_held     = -1
+    meas tran rail          find v(vdd)          at=3n > /dev/null
+    meas tran dout_decided  find v(dout)         at=3n > /dev/null
+    meas tran set_decided   find v(xdut.set_n)   at=3n > /dev/null
+    meas tran reset_decided find v(xdut.reset_n) at=3n > /dev/null
+    meas tran dout_held     find v(dout)         at=3.9n > /dev/null
+
+    * each node within a tenth of vdd of a rail, dout agreeing with the StrongARM
+    let dout_high  = dout_decided gt 0.9*rail and dout_decided lt 1.1*rail
+    let dout_low   = dout_decided gt -0.1*rail and dout_decided lt 0.1*rail
+    let held_high  = dout_held gt 0.9*rail and dout_held lt 1.1*rail
+    let held_low   = dout_held gt -0.1*rail and dout_held lt 0.1*rail
+    let set_high   = set_decided gt 0.9*rail and set_decided lt 1.1*rail
+    let set_low    = set_decided gt -0.1*rail and set_decided lt 0.1*rail
+    let reset_high = reset_decided gt 0.9*rail and reset_decided lt 1.1*rail
+    let reset_low  = reset_decided gt -0.1*rail and reset_decided lt 0.1*rail
+    let took_bl    = dout_high and held_high and set_low and reset_high
+    let took_blb   = dout_low and held_low and reset_low and set_high
+    let resolved   = rail gt 0 and (took_bl or took_blb)
+    if resolved = 1
+      break
+    end
+    let attempt = attempt + 1
+  end
+
   if resolved = 0
     echo "Error: sense_offset step $&step at $&trial mV did not resolve"
     let failed = 1
