@@ -68,9 +68,9 @@ sense amplifier at about 200 fJ a read, four times its share of the budget,
 because its latch, output latch and dout buffer were sized for speed alone.
 The latch devices went from 3 and 2 um to 1 um, the output latch and its
 buffers to near minimum and the dout buffer to 0.84/1.68 um. The scratch
-deck then gave 149 fJ a read. The 30-sample offset sigma at tt rose from
-12.2 mV to 18.8 mV (sense_offset, 30 samples), still under the 30 mV stretch
-row. The split at sense enable is near the full supply (section 4.1), so the
+deck then gave 149 fJ a read, and macro_cells at tt gave 5.74 pJ per access.
+The 30-sample offset sigma at tt rose from 12.2 mV to 18.8 mV (sense_offset,
+30 samples), still under the 30 mV stretch row. The split at sense enable is near the full supply (section 4.1), so the
 larger offset costs no read margin.
 
 4. Power
@@ -94,16 +94,27 @@ the energy is recovered in the periphery.
 The first standby run at ff gave 28.0 uA against the 15 uA limit. A
 scratch sweep at ff, 1.98 V and 105 C gave 108 nA per um of off current for
 a 0.15 um pfet_01v8, 5.8 nA per um at 0.18 um and 0.1 nA per um for a 0.15 um
-nfet_01v8. A sense amplifier alone leaked 0.73 uA and the wordline drivers
-4.7 uA. Every periphery pfet that is off across the full supply in standby
-is now 0.18 um long, and the wordline driver's pfet went from 3.6 to 4.2 um
-to keep its drive. The next standby run at ff gave 2.80 uA, of which the
-sequencer's kit cells draw 0.04 uA.
+nfet_01v8. In scratch decks a sense amplifier alone leaked 0.73 uA, and
+the sixteen wordline drivers together 4.7 uA. Every periphery pfet that is
+off across the full supply in standby is now 0.18 um long, and the wordline
+driver's pfet went from 3.6 to 4.2 um to keep its drive. The next standby
+run at ff gave 2.80 uA, of which the sequencer's kit cells draw 0.04 uA.
 
 5. Testbenches
 ==============
 
-5.1 Reads that did not move the outputs
+5.1 Undecided offset trials at ss
+---------------------------------
+
+With the smaller latch of section 3.3, one of the 30 samples at ss stopped
+the offset search with an undecided output. Its trip point lay within a few
+tens of microvolts of a trial, and the smaller latch regenerates too slowly
+at ss to decide from there within the 2.8 ns window. An undecided trial is
+now tried once more 50 uV higher, and the bounds take the level actually
+tried. All 30 samples at ss then resolved (sigma 16.0 mV). A second
+undecided trial still stops the run.
+
+5.2 Reads that did not move the outputs
 ---------------------------------------
 
 The first macro_cells pattern read word 0 and word 15 twice in the same
