@@ -6,10 +6,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers had the
-specification and the plan only, worked concrete cases through it and reported
-the faults below, each with its failing case. No simulation was run in the
-review. A second reading of the plan added cases S1 and S2. Each fault is
+The plan was reviewed before any circuit was designed, from the
+specification and the plan alone. Concrete cases were worked through it, and
+the faults below were reported, each with its failing case. No simulation was
+run in the review. A second reading of the plan added cases S1 and S2. Each fault is
 listed with the fix taken into the design and the test or run that covers it
 in this project.
 
