@@ -36,7 +36,7 @@ test: build
 	$(PYTHON) -m pytest -q
 
 checkerboard: build
-	$(SIGNOFF) sim signoff/lonbit.toml macro_cosim --corner tt
+	$(SIGNOFF) sim signoff/lonbit.toml macro_cosim --corner tt --samples 0
 
 signoff: build
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

@@ -45,7 +45,7 @@ Xpc    sel   en_n  s2    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as
 Xin    sel_b sel   vss   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78 ps=1.78   $ taper stage, about 1/3 of the last
 Xip    sel_b sel   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.18 ad=0.348  as=0.348  pd=2.98 ps=2.98   $ 2x the nfet
 Xwn    wl    sel_b vss   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58   $ 40 fF wordline, fall within about 60 ps
-Xwp    wl    sel_b vdd_wl vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.18 ad=1.218  as=1.218  pd=8.98 ps=8.98   $ rise within about 100 ps at ss
+Xwp    wl    sel_b vdd_wl vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.18 ad=1.218  as=1.218  pd=8.98 ps=8.98   $ sized for a rise near 100 ps into 40 fF at ss, an estimate
 .ends row_decoder_row
 
 * ----------------------------------------------------------------------------

@@ -51,8 +51,8 @@ Cdout    dout        0  10f
 *
 * A trial that lands within some tens of microvolts of the trip point can
 * still be undecided at ss, so it is tried once more 50 uV higher. The
-* bounds take the level actually tried, so the result stays exact to the
-* final interval.
+* bounds take the level actually tried. The nudge is smaller than the last
+* half interval (62.5 uV), so the tried level stays inside the bounds.
 
 .control
 let bottom = -64.03125
