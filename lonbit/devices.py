@@ -55,7 +55,7 @@ CORNERS = (
     Corner("tt", "tt", 27, 1.80),
     Corner("ss", "ss", -40, 1.62),
     Corner("ff", "ff", 105, 1.98),
-    Corner("sf", "sf", -40, 1.62),
+    Corner("sf", "sf", 105, 1.62),
     Corner("fs", "fs", 105, 1.62),
 )
 

@@ -37,12 +37,28 @@ READ_CURRENT_POINT = ("ss", 1.62)
 # model is interpolated between fitted widths. The pull-up stays at minimum
 # width and its ratio is set by its length, because a longer pull-up lowers
 # both its strength and its sigma, where a wider one would raise its strength.
+#
+# Every grid cell within 15 % of the area of the smallest cell that meets the
+# budget (access 0.42/0.20, pull-down and pull-up 0.42/0.15) is a candidate,
+# and the one whose smaller slack is largest wins.
 
 WIDTHS = np.round(np.arange(SWEEP_WIDTHS[0], SWEEP_WIDTHS[-1] + 1e-9, 0.01), 2)
 LENGTHS = np.array(SWEEP_LENGTHS)
 PULL_UP_WIDTH = 0.42
+SMALLEST_CELL = (0.42, 0.20, 0.42, 0.15, 0.42, 0.15)
+AREA_ALLOWANCE = 0.15
 CHUNK = 32
-SEARCH_BATCH = 16
+WRITE_BATCH = 256
+RANKED_COUNT = 12
+
+
+def area_of(access_width, access_length, down_width, down_length, up_width, up_length):
+    extent = 2 * DIFFUSION_EXTENT
+    return 2 * (access_width * (access_length + extent) + down_width * (down_length + extent)
+                + up_width * (up_length + extent))
+
+
+AREA_BOUND = (1 + AREA_ALLOWANCE) * area_of(*SMALLEST_CELL)
 
 
 @dataclass(frozen=True)
@@ -86,12 +102,6 @@ class Sizes:
                 raise ValueError(f"{left} and {right} differ, the cell is not symmetric")
         access, down, up = geometries["access_q"], geometries["down_q"], geometries["up_q"]
         return cls(access.width, access.length, down.width, down.length, up.width, up.length)
-
-
-def area_of(access_width, access_length, down_width, down_length, up_width, up_length):
-    extent = 2 * DIFFUSION_EXTENT
-    return 2 * (access_width * (access_length + extent) + down_width * (down_length + extent)
-                + up_width * (up_length + extent))
 
 
 # ----------------------------------------------------------------------------
@@ -162,12 +172,9 @@ def budget_checks(table, budget):
         "read_statistic": read.min(axis=0),
         "read_current": budget["read_current"][current_index],
     }
-    checks["read_ok"] = ((checks["read_statistic"] >= READ_TARGET)
-                         & (checks["read_current"] >= READ_CURRENT_TARGET))
     if "write_margin" in budget:
         write = budget["write_margin"] - SIGMA_COUNT * budget["write_sigma"]
         checks["write_statistic"] = write.min(axis=0)
-        checks["write_ok"] = checks["write_statistic"] >= WRITE_TARGET
     return checks
 
 
@@ -176,126 +183,79 @@ def budget_checks(table, budget):
 # ----------------------------------------------------------------------------
 
 
-def narrowest(predicate, sizes):
-    """Smallest index below sizes[i] where a monotone predicate holds, per element.
+def grid_cells(bound=AREA_BOUND):
+    """Size columns of every grid cell whose area proxy is within bound, um."""
+    access_w, access_l, down_w, down_l, up_l = (np.ravel(axis) for axis in np.meshgrid(
+        WIDTHS, LENGTHS, WIDTHS, LENGTHS, LENGTHS, indexing="ij"))
+    up_w = np.full(access_w.shape, PULL_UP_WIDTH)
+    inside = area_of(access_w, access_l, down_w, down_l, up_w, up_l) <= bound + 1e-9
+    return [column[inside] for column in (access_w, access_l, down_w, down_l, up_w, up_l)]
 
-    predicate(which, index) tests elements `which` at indices `index`. Elements
-    that fail at their top index get their size.
+
+def smaller_slack(read_statistic, write_statistic):
+    return np.minimum(np.asarray(read_statistic) - READ_TARGET,
+                      np.asarray(write_statistic) - WRITE_TARGET)
+
+
+def rank_by_slack(read_slack, current_ok, write_slack_of, areas, count=RANKED_COUNT,
+                  batch=WRITE_BATCH):
+    """Indices of the count cells of largest smaller slack, largest first, with that slack.
+
+    read_slack, current_ok and areas hold one value per cell. write_slack_of(indices)
+    gives the write slack of those cells. Cells are taken in falling read slack and
+    the search stops once no cell left can enter the ranking, since a cell's
+    smaller slack never exceeds its read slack. Equal slacks go to the smaller cell.
     """
-    sizes = np.asarray(sizes, dtype=int)
-    low = np.full(len(sizes), -1)
-    high = sizes.copy()
+    read_slack = np.asarray(read_slack, dtype=float)
+    current_ok = np.asarray(current_ok, dtype=bool)
+    areas = np.asarray(areas, dtype=float)
+    if not read_slack.shape == current_ok.shape == areas.shape:
+        raise ValueError("one read slack, current check and area is needed for each cell")
+    if np.any(np.isnan(read_slack)):
+        raise ValueError("a read slack is not a number")
+    order = np.lexsort((np.arange(read_slack.size), areas, -read_slack))
+    order = order[current_ok[order]]
 
-    # the narrowest width first, since most cells of a small area pass there
-    active = np.flatnonzero(sizes > 0)
-    if active.size:
-        passing = predicate(active, np.zeros(active.size, dtype=int))
-        high[active[passing]] = 0
-        low[active[~passing]] = 0
-    active = np.flatnonzero((sizes > 1) & (low == 0))
-    if active.size:
-        passing = predicate(active, sizes[active] - 1)
-        high[active[passing]] = sizes[active[passing]] - 1
-    while True:
-        active = np.flatnonzero((high - low > 1) & (high < sizes))
-        if active.size == 0:
-            return high
-        middle = (low[active] + high[active]) // 2
-        result = predicate(active, middle)
-        high[active] = np.where(result, middle, high[active])
-        low[active] = np.where(result, low[active], middle)
-
-
-def width_limit(best_area, fixed_area, length):
-    """Number of grid widths w with w (length + 0.58) + fixed_area within best_area."""
-    if not np.isfinite(best_area):
-        return np.full(np.shape(fixed_area), len(WIDTHS))
-    extent = 2 * DIFFUSION_EXTENT
-    room = (best_area / 2 - fixed_area) / (length + extent)
-    return np.searchsorted(WIDTHS, room + 1e-9, side="right")
-
-
-def search(table, pool, log=print):
-    """Smallest cell of each length set that meets the budget, with its slack.
-
-    Length sets are taken in order of their smallest possible area, and a set
-    whose floor already exceeds the best cell found is not searched. Within a
-    set the access width is the narrowest that passes with the narrowest
-    pull-down that holds the read budget. The list runs from the smallest
-    area, and equal areas from the largest slack.
-    """
-    lengths = np.array([(la, ld, lu) for la in LENGTHS for ld in LENGTHS for lu in LENGTHS])
-    access_l, down_l, up_l = lengths.T
-    extent = 2 * DIFFUSION_EXTENT
-    up_area = PULL_UP_WIDTH * (up_l + extent)
-    floor = area_of(WIDTHS[0], access_l, WIDTHS[0], down_l, PULL_UP_WIDTH, up_l)
-    order = np.argsort(floor, kind="stable")
-    best_area = np.inf
-    candidates = []
-
-    for start in range(0, len(order), SEARCH_BATCH):
-        batch = order[start:start + SEARCH_BATCH]
-        batch = batch[floor[batch] <= best_area + 1e-9]
-        if batch.size == 0:
+    ranked = []
+    for start in range(0, order.size, batch):
+        if len(ranked) >= count and read_slack[order[start]] < ranked[count - 1][1]:
             break
-        down_choice = {}
+        chosen = order[start:start + batch]
+        write_slack = np.asarray(write_slack_of(chosen), dtype=float)
+        if write_slack.shape != chosen.shape or np.any(np.isnan(write_slack)):
+            raise ValueError("a write slack is missing or not a number")
+        ranked += [(int(index), float(slack)) for index, slack
+                   in zip(chosen, np.minimum(read_slack[chosen], write_slack))]
+        ranked.sort(key=lambda item: (-item[1], areas[item[0]], item[0]))
+        ranked = ranked[:count]
+    return ranked
 
-        def down_index(which, access_index):
-            members = batch[which]
-            access_w = WIDTHS[access_index]
-            limit = width_limit(best_area, access_w * (access_l[members] + extent)
-                                + up_area[members], down_l[members])
 
-            def read_passes(inner, index):
-                chosen = members[inner]
-                columns = (access_w[inner], access_l[chosen], WIDTHS[index], down_l[chosen],
-                           np.full(len(inner), PULL_UP_WIDTH), up_l[chosen])
-                return budget_checks(table, evaluate(table, columns, False, pool))["read_ok"]
-            return narrowest(read_passes, limit)
+def search(table, pool, log=print, bound=AREA_BOUND):
+    """Grid cells within the area bound of largest smaller slack, largest first.
 
-        def write_passes(which, access_index):
-            down = down_index(which, access_index)
-            result = np.zeros(len(which), dtype=bool)
-            usable = down < len(WIDTHS)
-            if usable.any():
-                members = batch[which[usable]]
-                columns = (WIDTHS[access_index[usable]], access_l[members],
-                           WIDTHS[np.minimum(down[usable], len(WIDTHS) - 1)], down_l[members],
-                           np.full(usable.sum(), PULL_UP_WIDTH), up_l[members])
-                checks = budget_checks(table, evaluate(table, columns, True, pool))
-                result[usable] = checks["write_ok"]
-            for member, access, chosen in zip(which, access_index, down):
-                down_choice[(int(member), int(access))] = int(chosen)
-            return result
+    Read figures are cheap and are solved for every cell. The write trip is
+    solved only for cells whose read slack could still place them.
+    """
+    columns = grid_cells(bound)
+    log(f"  {len(columns[0])} cells within {bound:.4f} um^2")
+    read = budget_checks(table, evaluate(table, columns, False, pool))
+    read_slack = read["read_statistic"] - READ_TARGET
+    current_ok = read["read_current"] >= READ_CURRENT_TARGET
+    solved = []
 
-        limit = width_limit(best_area, WIDTHS[0] * (down_l[batch] + extent) + up_area[batch],
-                            access_l[batch])
-        access_index = narrowest(write_passes, limit)
-        found = 0
-        for position in np.flatnonzero(access_index < limit):
-            access = int(access_index[position])
-            down = down_choice[(int(position), access)]
-            member = batch[position]
-            sizes = Sizes(float(WIDTHS[access]), float(access_l[member]), float(WIDTHS[down]),
-                          float(down_l[member]), PULL_UP_WIDTH, float(up_l[member]))
-            candidates.append(sizes)
-            best_area = min(best_area, sizes.area())
-            found += 1
-        log(f"  length sets {start + 1} to {start + len(batch)}: {found} cells pass, "
-            f"smallest area so far {best_area:.4f} um^2")
+    def write_slack_of(indices):
+        chosen = [column[indices] for column in columns]
+        checks = budget_checks(table, evaluate(table, chosen, True, pool))
+        solved.append(len(indices))
+        return checks["write_statistic"] - WRITE_TARGET
 
-    if not candidates:
-        raise RuntimeError("no cell in the search space meets the budget")
-
-    # cells of equal area are ranked by the smaller of their two budget slacks
-    columns = [np.array([getattr(sizes, name) for sizes in candidates])
-               for name in Sizes.__dataclass_fields__]
-    checks = budget_checks(table, evaluate(table, columns, True, pool))
-    slack = np.minimum(checks["read_statistic"] - READ_TARGET,
-                       checks["write_statistic"] - WRITE_TARGET)
-    ranked = sorted(zip(candidates, slack),
-                    key=lambda item: (round(item[0].area(), 6), -round(float(item[1]), 4)))
-    return [(sizes, float(margin)) for sizes, margin in ranked]
+    ranked = rank_by_slack(read_slack, current_ok, write_slack_of, area_of(*columns))
+    log(f"  write trip solved for {sum(solved)} cells")
+    if not ranked or ranked[0][1] < 0:
+        raise RuntimeError("no cell within the area bound meets the budget")
+    return [(Sizes(*(float(column[index]) for column in columns)), slack)
+            for index, slack in ranked if slack >= 0]
 
 
 # ----------------------------------------------------------------------------
@@ -347,6 +307,7 @@ def exact_checks(rows):
         "read_statistic": read_worst, "read_point": read_point,
         "write_statistic": write_worst, "write_point": write_point,
         "read_current": float(current),
+        "slack": float(smaller_slack(read_worst, write_worst)),
         "passes": (read_worst >= READ_TARGET and write_worst >= WRITE_TARGET
                    and current >= READ_CURRENT_TARGET),
     }
@@ -367,6 +328,10 @@ def report_text(sizes, rows, checks, candidates, fit_rms, elapsed):
         f"read current >= {1e6 * READ_CURRENT_TARGET:.0f} uA at {READ_CURRENT_POINT[0]} "
         f"{READ_CURRENT_POINT[1]:.2f} V.",
         "Area proxy: diffusion footprint, sum of W (L + 0.58 um) over the six devices.",
+        f"Choice: largest smaller slack against the two targets among cells of area proxy "
+        f"<= {AREA_BOUND:.4f} um^2,",
+        f"{100 * AREA_ALLOWANCE:.0f} % above the smallest cell that meets the budget "
+        f"({area_of(*SMALLEST_CELL):.4f} um^2).",
         f"Search: access and pull-down widths {WIDTHS[0]:.2f} to {WIDTHS[-1]:.2f} um by 0.01, "
         f"lengths {', '.join(f'{length:.2f}' for length in LENGTHS)} um,",
         f"pull-up width {PULL_UP_WIDTH:.2f} um. Largest fit rms (relative) {fit_rms:.3f}.",
@@ -398,12 +363,13 @@ def report_text(sizes, rows, checks, candidates, fit_rms, elapsed):
         f"{checks['write_point'][0]} {checks['write_point'][1]:.2f} V",
         f"Read current at {READ_CURRENT_POINT[0]} {READ_CURRENT_POINT[1]:.2f} V "
         f"{1e6 * checks['read_current']:.1f} uA",
+        f"Smaller slack {1000 * checks['slack']:.1f} mV",
         f"Budget {'met' if checks['passes'] else 'NOT met'}",
         "",
-        "Smallest passing cell of each length set searched (interpolated model, slack in mV)",
+        "Cells of largest smaller slack (interpolated model, slack in mV)",
         f"  {'area':>7} {'access':>10} {'pull-down':>10} {'pull-up':>10} {'slack':>6}",
     ]
-    for candidate, slack in candidates[:12]:
+    for candidate, slack in candidates:
         lines.append(f"  {candidate.area():7.4f} "
                      f"{candidate.access_width:6.2f}/{candidate.access_length:4.2f} "
                      f"{candidate.down_width:5.2f}/{candidate.down_length:4.2f} "
@@ -472,8 +438,11 @@ def main(argv=None):
         print(f"  {line}")
     print(f"  area proxy {sizes.area():.4f} um^2, cell ratio {sizes.cell_ratio():.3f}, "
           f"pull-up ratio {sizes.pull_up_ratio():.3f}")
-    print(f"  worst read mean - 5 sigma {1000 * checks['read_statistic']:.1f} mV, "
-          f"worst write mean - 5 sigma {1000 * checks['write_statistic']:.1f} mV, "
+    print(f"  worst read mean - 5 sigma {1000 * checks['read_statistic']:.1f} mV at "
+          f"{checks['read_point'][0]} {checks['read_point'][1]:.2f} V, "
+          f"worst write mean - 5 sigma {1000 * checks['write_statistic']:.1f} mV at "
+          f"{checks['write_point'][0]} {checks['write_point'][1]:.2f} V")
+    print(f"  smaller slack {1000 * checks['slack']:.1f} mV, "
           f"read current {1e6 * checks['read_current']:.1f} uA at ss")
     print(f"  report in {Path(args.out) / 'sizing.txt'}")
 

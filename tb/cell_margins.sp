@@ -49,18 +49,33 @@ set force = rforce_q
 let failed = 0
 
 * read voltage, the stored zero raised through its access device, and the
-* bitline current in uA
-op
-let supply = v(vdd)
-let vread = v($low)
-let icell = -(i(vbl) + i(vblb))
-if vread >= v($high)
+* bitline current in uA. The wordline rises from ground in a DC sweep, so the
+* read point is reached by continuation from the state that the nodeset holds
+* with the access devices off. An op at wl = vdd alone would leave the state to
+* Newton from the nodeset and, failing that, to ngspice's transient fallback.
+let supply = @vdd[dc]
+set supply = "$&supply"
+dc vwl 0 $supply 10m
+let last = length(v(wl)) - 1
+if abs(v(wl)[last] - supply) > 1u
+  echo "error: the wordline sweep did not end at vdd"
+  let failed = 1
+end
+if v($low)[0] >= v($high)[0]
+  echo "error: the cell did not hold its state with the wordline low"
+  let failed = 1
+end
+let vread = v($low)[last]
+let vheld = v($high)[last]
+let icell = -(i(vbl)[last] + i(vblb)[last])
+if vread >= vheld
   echo "error: the cell flipped during the read solve"
   let failed = 1
 end
-set supply = "$&supply"
 set vread = "$&vread"
+set vheld = "$&vheld"
 set icell = "$&icell"
+echo "read solve by wordline continuation: $low at $vread V, $high at $vheld V"
 
 * trip point of the opposite inverter, its input forced, access pulling up
 alter $force 1e-3

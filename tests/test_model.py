@@ -3,12 +3,15 @@
 # ============================================================================
 
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lonbit.cell_model import (Cell, margin_budget, read_current, read_margin, read_voltage,
                                trip_voltage, write_voltage)
+from lonbit.devices import CORNERS, corner_by_name, corner_supplies
 from lonbit.mismatch import vth_sigma
 from lonbit.sizing import worst_point
 
@@ -154,3 +157,26 @@ def test_pfet_sigma_has_no_geometry_factor():
 def test_unknown_kind_is_refused():
     with pytest.raises(ValueError):
         vth_sigma("nokit", 0.42, 0.15)
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+LIMITS = Path(__file__).parent.parent / "signoff" / "lonbit.limits.toml"
+
+
+def test_model_corners_are_the_locked_corners():
+    locked = tomllib.loads(LIMITS.read_text())["corner"]
+    assert [(c.name, c.process, c.temp, c.vdd) for c in CORNERS] == [
+        (c["name"], c["process"], c["temp"], c["vdd"]) for c in locked]
+    assert corner_by_name("sf").temp == 105
+    assert corner_by_name("ss").temp == -40
+
+
+def test_every_corner_runs_at_both_supply_limits():
+    for corner in CORNERS:
+        assert {1.62, 1.98} <= set(corner_supplies(corner))
+    assert corner_supplies(corner_by_name("tt")) == [1.62, 1.80, 1.98]
+    with pytest.raises(ValueError):
+        corner_by_name("nokit")

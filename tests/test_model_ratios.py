@@ -9,6 +9,7 @@ import json
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from lonbit.cell_model import Cell, margin_budget
 from lonbit.devices import Geometry, read_cell_geometries
@@ -82,3 +83,14 @@ def test_committed_bitcell_holds_the_budget():
     assert read >= READ_TARGET
     assert write >= WRITE_TARGET
     assert current >= READ_CURRENT_TARGET
+
+
+def test_committed_bitcell_matches_its_sizing_record():
+    # the figures that make size printed into the header of cells/bitcell.sp
+    geometries = read_cell_geometries(ROOT / "cells" / "bitcell.sp")
+    (read, read_point), (write, write_point), current = cell_budget(geometries)
+    assert read == pytest.approx(0.3684, abs=0.001)
+    assert read_point == ("sf", 1.62)
+    assert write == pytest.approx(0.4120, abs=0.001)
+    assert write_point == ("fs", 1.62)
+    assert current == pytest.approx(67.1e-6, abs=0.2e-6)

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from lonbit.devices import Geometry, read_cell_geometries
-from lonbit.sizing import WIDTHS, Sizes, narrowest, width_limit
+from lonbit.sizing import (AREA_BOUND, READ_TARGET, WRITE_TARGET, Sizes, area_of,
+                           grid_cells, rank_by_slack, smaller_slack)
 
 CELL = """* test cell
 .subckt bitcell bl blb wl vdd vss
@@ -60,18 +61,118 @@ def test_area_and_ratios():
     assert sizes.pull_up_ratio() == pytest.approx((0.42 / 0.30) / (0.42 / 0.20))
 
 
-def test_narrowest_finds_each_threshold():
-    thresholds = np.array([0, 5, 9, 12])
-
-    def predicate(which, index):
-        return index >= thresholds[which]
-
-    assert list(narrowest(predicate, np.array([10, 10, 10, 10]))) == [0, 5, 9, 10]
-    assert list(narrowest(predicate, np.array([3, 6, 0, 13]))) == [0, 5, 0, 12]
+# ----------------------------------------------------------------------------
+# Area bound
+# ----------------------------------------------------------------------------
 
 
-def test_width_limit_bounds_the_area():
-    # room for widths up to 0.60 um at length 0.2: 2 x 0.60 x 0.78 + 2 x 1.0 = 2.936
-    limit = width_limit(2.936, np.array([1.0]), np.array([0.20]))
-    assert WIDTHS[limit[0] - 1] == pytest.approx(0.60)
-    assert width_limit(np.inf, np.array([1.0]), np.array([0.2]))[0] == len(WIDTHS)
+def test_area_bound_is_fifteen_percent_above_the_smallest_cell():
+    assert area_of(0.42, 0.20, 0.42, 0.15, 0.42, 0.15) == pytest.approx(1.8816, abs=1e-6)
+    assert AREA_BOUND == pytest.approx(1.15 * 1.8816, abs=1e-6)
+
+
+def test_grid_cells_keep_the_bound_and_refuse_a_larger_cell():
+    columns = grid_cells()
+    areas = area_of(*columns)
+    assert areas.max() <= AREA_BOUND + 1e-9
+    assert len(areas) == 4757
+    cells = set(zip(*(np.round(column, 2) for column in columns)))
+    assert (0.42, 0.20, 0.42, 0.15, 0.42, 0.15) in cells
+    # 2.1500 um^2 fits, and 0.01 um more access width gives 2.1676, over 2.1638
+    assert (0.42, 0.30, 0.46, 0.15, 0.42, 0.30) in cells
+    assert area_of(0.43, 0.30, 0.46, 0.15, 0.42, 0.30) == pytest.approx(2.1676, abs=1e-6)
+    assert (0.43, 0.30, 0.46, 0.15, 0.42, 0.30) not in cells
+    assert not any(up_width != 0.42 for *_, up_width, _ in cells)
+
+
+def test_a_tighter_bound_leaves_only_the_smallest_cell():
+    columns = grid_cells(bound=1.8396)
+    assert [list(np.round(column, 2)) for column in columns] == [
+        [0.42], [0.15], [0.42], [0.15], [0.42], [0.15]]
+
+
+# ----------------------------------------------------------------------------
+# Slack ranking
+# ----------------------------------------------------------------------------
+# Four made-up cells with known read and write slack in V. Cell 2 has the
+# largest smaller slack (40 mV), cell 0 the most read slack and cell 3 the
+# most write slack.
+
+READ_SLACK = np.array([0.200, 0.030, 0.040, 0.010])
+WRITE_SLACK = np.array([0.005, 0.090, 0.060, 0.300])
+AREAS = np.array([2.00, 1.95, 2.10, 1.90])
+
+
+def ranking(read_slack=READ_SLACK, write_slack=WRITE_SLACK, areas=AREAS, current_ok=None,
+            **options):
+    asked = []
+
+    def write_slack_of(indices):
+        asked.extend(int(index) for index in indices)
+        return write_slack[indices]
+
+    if current_ok is None:
+        current_ok = np.ones(len(read_slack), dtype=bool)
+    return rank_by_slack(read_slack, current_ok, write_slack_of, areas, **options), asked
+
+
+def test_smaller_slack_against_both_targets():
+    assert float(smaller_slack(READ_TARGET + 0.050, WRITE_TARGET + 0.020)) == pytest.approx(0.020)
+    assert float(smaller_slack(READ_TARGET + 0.020, WRITE_TARGET + 0.050)) == pytest.approx(0.020)
+    assert float(smaller_slack(READ_TARGET - 0.010, WRITE_TARGET + 0.050)) == pytest.approx(-0.010)
+
+
+def test_largest_smaller_slack_wins():
+    ranked, _ = ranking(count=4, batch=1)
+    assert [index for index, _ in ranked] == [2, 1, 3, 0]
+    assert [slack for _, slack in ranked] == pytest.approx([0.040, 0.030, 0.010, 0.005])
+
+
+def test_largest_smaller_slack_wins_in_the_other_order():
+    reverse = slice(None, None, -1)
+    ranked, _ = ranking(READ_SLACK[reverse], WRITE_SLACK[reverse], AREAS[reverse], count=4,
+                        batch=1)
+    assert [index for index, _ in ranked] == [1, 2, 0, 3]
+    assert ranked[0][1] == pytest.approx(0.040)
+
+
+def test_cells_that_cannot_place_are_not_solved():
+    # after cells 0 and 2, the best two are 40 and 5 mV; cell 1 may still place
+    # (read slack 30 mV), and then cell 3's 10 mV of read slack cannot beat 30
+    ranked, asked = ranking(count=2, batch=1)
+    assert [index for index, _ in ranked] == [2, 1]
+    assert asked == [0, 2, 1]
+
+
+def test_batch_size_does_not_change_the_ranking():
+    for batch in (1, 2, 3, 64):
+        ranked, _ = ranking(count=2, batch=batch)
+        assert [index for index, _ in ranked] == [2, 1]
+
+
+def test_equal_slack_goes_to_the_smaller_cell():
+    ranked, _ = ranking(np.array([0.05, 0.05]), np.array([0.02, 0.02]), np.array([2.0, 1.9]))
+    assert [index for index, _ in ranked] == [1, 0]
+    ranked, _ = ranking(np.array([0.05, 0.05]), np.array([0.02, 0.02]), np.array([1.9, 2.0]))
+    assert [index for index, _ in ranked] == [0, 1]
+
+
+def test_a_cell_short_of_read_current_is_refused():
+    ranked, asked = ranking(current_ok=np.array([True, True, False, True]), count=4)
+    assert [index for index, _ in ranked] == [1, 3, 0]
+    assert 2 not in asked
+
+
+def test_missing_or_garbled_slack_fails():
+    with pytest.raises(ValueError, match="read slack"):
+        ranking(np.array([0.1, np.nan, 0.2, 0.0]))
+    with pytest.raises(ValueError):
+        ranking(READ_SLACK[:3])
+    with pytest.raises(ValueError, match="write slack"):
+        ranking(write_slack=np.array([0.1, np.nan, 0.2, 0.0]))
+
+    def short(indices):
+        return np.zeros(len(indices) - 1)
+
+    with pytest.raises(ValueError, match="write slack"):
+        rank_by_slack(READ_SLACK, np.ones(4, dtype=bool), short, AREAS)

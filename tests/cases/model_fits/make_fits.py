@@ -18,9 +18,8 @@ OUTPUT = HERE / "fits.json"
 # the committed bitcell.
 GEOMETRIES = (
     Geometry("nfet", 0.42, 0.15), Geometry("nfet", 0.84, 0.15),
-    Geometry("nfet", 0.42, 0.30), Geometry("nfet", 0.42, 0.20),
+    Geometry("nfet", 0.42, 0.30), Geometry("nfet", 0.46, 0.15),
     Geometry("pfet", 0.42, 0.30), Geometry("pfet", 0.84, 0.15),
-    Geometry("pfet", 0.42, 0.15),
 )
 
 
