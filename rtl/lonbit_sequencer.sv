@@ -26,6 +26,7 @@ module lonbit_sequencer (
     logic recover;
     logic control_clk;
     logic input_clk;
+    logic data_clk;
 
     // Access start
     // pre_n is high from e0 to e4 and recover from e4 to e6, so cs is ignored
@@ -78,22 +79,33 @@ module lonbit_sequencer (
     assign wl_en = (read_launch & ~sae) | write_wordline;
 
     // Gated input registers
-    // The gate latches start while clk is low, so the registers see e0 only.
-    // Its drive of 4 keeps their clock edge ahead of the control flops' edge.
-    lonbit_clock_gate #(.DRIVE(4)) input_gate (
+    // Each gate latches its enable while clk is low, so its registers see e0
+    // only. The address registers take every access and the data registers
+    // writes alone, because on a read din_q has no load that needs it.
+    lonbit_clock_gate address_gate (
         .clk       (clk),
         .enable    (start),
         .gated_clk (input_clk)
     );
 
+    lonbit_clock_gate #(.DRIVE(4)) data_gate (
+        .clk       (clk),
+        .enable    (start & we),
+        .gated_clk (data_clk)
+    );
+
     always_ff @(posedge input_clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             addr_q <= '0;
-            din_q  <= '0;
-        end else begin
+        else
             addr_q <= addr;
-            din_q  <= din;
-        end
+    end
+
+    always_ff @(posedge data_clk or negedge rst_n) begin
+        if (!rst_n)
+            din_q <= '0;
+        else
+            din_q <= din;
     end
 
 endmodule

@@ -78,7 +78,8 @@ def test_bench_passes(tmp_path):
 FAULTS = {
     "falling flops on the rising edge": ("always_ff @(negedge control_clk or", "always_ff @(posedge control_clk or"),
     "no wait after precharge": ("cs & ~pre_n & ~recover", "cs & ~pre_n"),
-    "data register without reset": ("din_q  <= '0;", "din_q  <= din_q;"),
+    "data register without reset": ("din_q <= '0;", "din_q <= din_q;"),
+    "data registers clocked by reads": (".enable    (start & we)", ".enable    (start)"),
     "read wordline held to e2": ("(read_launch & ~sae) | write_wordline", "read_launch | write_wordline"),
     "input registers on every edge": (".enable    (start)", ".enable    (1'b1)"),
     "write enable one period short": ("wd_en        <= (start & we) | write_launch;", "wd_en        <= start & we;"),
@@ -228,8 +229,8 @@ def test_cell_counts(netlist):
     count = collections.Counter(netlist.kind(name) for name in netlist.cells)
     assert count["dfrtp_1"] == 25
     assert count["dfrtn_1"] == 2
-    assert count["dlclkp_1"] + count["dlclkp_4"] == 2
-    assert sum(number for kind, number in count.items() if kind.startswith(("df", "dl"))) == 29
+    assert count["dlclkp_1"] + count["dlclkp_4"] == 3
+    assert sum(number for kind, number in count.items() if kind.startswith(("df", "dl"))) == 30
 
 
 def test_outputs_leave_flops(netlist):
@@ -267,20 +268,28 @@ def test_control_clock_passes_a_gate_cell(netlist):
     assert len(loads) == 7 and all(netlist.kind(name).startswith("dfrt") for name, _ in loads)
 
 
-def test_input_registers_are_gated(netlist):
-    gate, pin = netlist.driver[netlist.pin(netlist.driver[netlist.ports["addr_q"]["bits"][0]][0], "CLK")]
+def gate_of(netlist, port):
+    """Clock gate cell whose output clocks the first register of a port."""
+    gate, pin = netlist.driver[netlist.pin(netlist.driver[netlist.ports[port]["bits"][0]][0], "CLK")]
     assert pin == "GCLK" and netlist.kind(gate).startswith("dlclkp")
     assert netlist.pin(gate, "CLK") == netlist.ports["clk"]["bits"][0]
-    assert sorted(netlist.sources(netlist.pin(gate, "GATE"))) == sorted(
+    return gate
+
+
+def test_input_registers_are_gated(netlist):
+    address_gate, data_gate = gate_of(netlist, "addr_q"), gate_of(netlist, "din_q")
+    assert address_gate != data_gate
+    assert sorted(netlist.sources(netlist.pin(address_gate, "GATE"))) == sorted(
         ["cs", netlist.flop_of("pre_n"), netlist.flop_of("recover")])
-    loads = netlist.loads[netlist.pin(gate, "GCLK")]
-    assert len(loads) == 20 and all(pin == "CLK" for _, pin in loads)
-    inputs = netlist.ports["addr"]["bits"] + netlist.ports["din"]["bits"]
-    outputs = netlist.ports["addr_q"]["bits"] + netlist.ports["din_q"]["bits"]
-    for data, registered in zip(inputs, outputs):
-        flop, _ = netlist.driver[registered]
-        assert netlist.pin(flop, "CLK") == netlist.pin(gate, "GCLK")
-        assert netlist.pin(flop, "D") == data
+    assert sorted(netlist.sources(netlist.pin(data_gate, "GATE"))) == sorted(
+        ["cs", "we", netlist.flop_of("pre_n"), netlist.flop_of("recover")])
+    for gate, count, inputs, outputs in ((address_gate, 4, "addr", "addr_q"), (data_gate, 16, "din", "din_q")):
+        loads = netlist.loads[netlist.pin(gate, "GCLK")]
+        assert len(loads) == count and all(pin == "CLK" for _, pin in loads)
+        for data, registered in zip(netlist.ports[inputs]["bits"], netlist.ports[outputs]["bits"]):
+            flop, _ = netlist.driver[registered]
+            assert netlist.pin(flop, "CLK") == netlist.pin(gate, "GCLK")
+            assert netlist.pin(flop, "D") == data
 
 
 def test_cells_netlist_ports(synthesised):
@@ -326,7 +335,8 @@ def check_deck(folder, include):
 def judge(output):
     result = figures(output, EDGES + PEAKS + WORDS)
     assert (result["write_address"], result["write_data"]) == (5, 0xa5c3)
-    assert (result["read_address"], result["read_data"]) == (10, 0x5a3c)
+    # the data registers are clocked by writes alone, so a read keeps the written word
+    assert (result["read_address"], result["read_data"]) == (10, 0xa5c3)
     for name in EDGES:
         assert 0.1e-9 < result[name] < 1.0e-9, name
     for name in PEAKS:

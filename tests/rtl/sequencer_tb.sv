@@ -61,7 +61,8 @@ module sequencer_tb;
             start_edge  = edge_count;
             start_write = we;
             expect_addr = addr;
-            expect_din  = din;
+            if (we)
+                expect_din = din;
             accesses++;
             if (we)
                 writes++;
