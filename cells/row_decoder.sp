@@ -33,9 +33,14 @@ Xpb    y     b     vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as
 * ----------------------------------------------------------------------------
 * The NOR is active high. Its third input is the replica-delayed wl_en,
 * active low. The first inverter stays on vdd so that an underdriven
-* vdd_wl still turns the last pfet fully off.
+* supply still turns the last pfet fully off.
+*
+* The last pfet draws from wl_supply, which the decoder's header cuts when
+* close rises, and Xwk then pulls the wordline down. A read wordline closes
+* through the last stage alone, because a close through the NOR's
+* three-high stack gave a runt wordline at fs.
 
-.subckt row_decoder_row lo_n hi_n en_n wl vdd vdd_wl vss
+.subckt row_decoder_row lo_n hi_n en_n close wl vdd wl_supply vss
 Xna    sel   lo_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one nfet alone pulls down
 Xnb    sel   hi_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as above
 Xnc    sel   en_n  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as above
@@ -45,15 +50,16 @@ Xpc    sel   en_n  s2    vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as
 Xin    sel_b sel   vss   vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174  as=0.174  pd=1.78 ps=1.78   $ taper stage, about 1/3 of the last
 Xip    sel_b sel   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.2  l=0.18 ad=0.348  as=0.348  pd=2.98 ps=2.98   $ 2x the nfet
 Xwn    wl    sel_b vss   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58   $ 40 fF wordline, fall within about 60 ps
-Xwp    wl    sel_b vdd_wl vdd sky130_fd_pr__pfet_01v8 w=4.2  l=0.18 ad=1.218  as=1.218  pd=8.98 ps=8.98   $ sized for a rise near 100 ps into 40 fF at ss, an estimate
+Xwp    wl    sel_b wl_supply vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ sized for a rise near 100 ps into 40 fF at ss, an estimate
+Xwk    wl    close vss   vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ read close, 16 of them load close, so small
 .ends row_decoder_row
 
 * ----------------------------------------------------------------------------
 * Decoder
 * ----------------------------------------------------------------------------
 
-.subckt row_decoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
-+ wl10 wl11 wl12 wl13 wl14 wl15 vdd vdd_wl vss
+.subckt row_decoder a0 a1 a2 a3 wl_en close en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6
++ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vdd_wl vss
 
 * address buffers
 Xa0    a0     a0_t   a0_c   vdd vss  row_decoder_address
@@ -75,26 +81,34 @@ Xhi3   a3_t   a2_t   hi3_n  vdd vss  row_decoder_nand2
 
 * wl_en replica path
 * The replica carries all sixteen rows against four on a predecode line,
-* so it settles after the address at every corner.
+* so it settles after the address at every corner. en_n also drives the
+* replica column's own row.
 Xen    wl_en  en_t   en_c   vdd vss  row_decoder_address
 Xenp   en_t   vdd    en_n   vdd vss  row_decoder_nand2
 
+* read close
+* Only one row draws on wl_supply at a time, and the header is on in
+* standby. wl_supply is not grounded on a close, because a pull-down there
+* overlapped the header's turn-off and drew up to 3.8 mA at tt while close
+* was rising.
+Xheader     wl_supply close vdd_wl vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 1.5x the last pfet, a larger one cost more on close than it saved in split
+
 * rows
-Xrow0  lo0_n  hi0_n  en_n  wl0   vdd vdd_wl vss  row_decoder_row
-Xrow1  lo1_n  hi0_n  en_n  wl1   vdd vdd_wl vss  row_decoder_row
-Xrow2  lo2_n  hi0_n  en_n  wl2   vdd vdd_wl vss  row_decoder_row
-Xrow3  lo3_n  hi0_n  en_n  wl3   vdd vdd_wl vss  row_decoder_row
-Xrow4  lo0_n  hi1_n  en_n  wl4   vdd vdd_wl vss  row_decoder_row
-Xrow5  lo1_n  hi1_n  en_n  wl5   vdd vdd_wl vss  row_decoder_row
-Xrow6  lo2_n  hi1_n  en_n  wl6   vdd vdd_wl vss  row_decoder_row
-Xrow7  lo3_n  hi1_n  en_n  wl7   vdd vdd_wl vss  row_decoder_row
-Xrow8  lo0_n  hi2_n  en_n  wl8   vdd vdd_wl vss  row_decoder_row
-Xrow9  lo1_n  hi2_n  en_n  wl9   vdd vdd_wl vss  row_decoder_row
-Xrow10 lo2_n  hi2_n  en_n  wl10  vdd vdd_wl vss  row_decoder_row
-Xrow11 lo3_n  hi2_n  en_n  wl11  vdd vdd_wl vss  row_decoder_row
-Xrow12 lo0_n  hi3_n  en_n  wl12  vdd vdd_wl vss  row_decoder_row
-Xrow13 lo1_n  hi3_n  en_n  wl13  vdd vdd_wl vss  row_decoder_row
-Xrow14 lo2_n  hi3_n  en_n  wl14  vdd vdd_wl vss  row_decoder_row
-Xrow15 lo3_n  hi3_n  en_n  wl15  vdd vdd_wl vss  row_decoder_row
+Xrow0  lo0_n  hi0_n  en_n  close  wl0   vdd wl_supply vss  row_decoder_row
+Xrow1  lo1_n  hi0_n  en_n  close  wl1   vdd wl_supply vss  row_decoder_row
+Xrow2  lo2_n  hi0_n  en_n  close  wl2   vdd wl_supply vss  row_decoder_row
+Xrow3  lo3_n  hi0_n  en_n  close  wl3   vdd wl_supply vss  row_decoder_row
+Xrow4  lo0_n  hi1_n  en_n  close  wl4   vdd wl_supply vss  row_decoder_row
+Xrow5  lo1_n  hi1_n  en_n  close  wl5   vdd wl_supply vss  row_decoder_row
+Xrow6  lo2_n  hi1_n  en_n  close  wl6   vdd wl_supply vss  row_decoder_row
+Xrow7  lo3_n  hi1_n  en_n  close  wl7   vdd wl_supply vss  row_decoder_row
+Xrow8  lo0_n  hi2_n  en_n  close  wl8   vdd wl_supply vss  row_decoder_row
+Xrow9  lo1_n  hi2_n  en_n  close  wl9   vdd wl_supply vss  row_decoder_row
+Xrow10 lo2_n  hi2_n  en_n  close  wl10  vdd wl_supply vss  row_decoder_row
+Xrow11 lo3_n  hi2_n  en_n  close  wl11  vdd wl_supply vss  row_decoder_row
+Xrow12 lo0_n  hi3_n  en_n  close  wl12  vdd wl_supply vss  row_decoder_row
+Xrow13 lo1_n  hi3_n  en_n  close  wl13  vdd wl_supply vss  row_decoder_row
+Xrow14 lo2_n  hi3_n  en_n  close  wl14  vdd wl_supply vss  row_decoder_row
+Xrow15 lo3_n  hi3_n  en_n  close  wl15  vdd wl_supply vss  row_decoder_row
 
 .ends row_decoder

@@ -17,8 +17,17 @@ BITS = stimulus.BITS
 HIGH = 0.8
 LOW = 0.2
 
-# local sense enable inside each column
+# nodes inside each column
 SENSE_ENABLE_NODE = "xcore.xcolumn{bit}.xsense.enable"
+SET_NODE = "xcore.xcolumn{bit}.xsense.set_n"
+RESET_NODE = "xcore.xcolumn{bit}.xsense.reset_n"
+
+# far end of each wordline, over column 15
+FAR_COLUMN = 15
+WORDLINE_FAR_NODE = "xcore.wl{word}_c15"
+
+# sequencer outputs at the core's ports
+SEQUENCER_NODES = ("wl_en", "sae", "aq0", "aq1", "aq2", "aq3")
 
 
 class WaveformError(ValueError):
@@ -190,36 +199,70 @@ def sense_times(waves, accesses, vdd, bit):
     return times
 
 
+def decision_time(waves, bit, fire, stop, vdd):
+    """First time after fire at which the StrongARM outputs stand vdd/2 apart."""
+    times = waves["time"]
+    set_n = waves[f"v({SET_NODE.format(bit=bit)})"]
+    reset_n = waves[f"v({RESET_NODE.format(bit=bit)})"]
+    apart = {"time": times, "apart": np.abs(set_n - reset_n)}
+    found = crossing(apart, "apart", vdd / 2, fire, stop, rising=True)
+    if found is None:
+        raise WaveformError(f"column {bit}: no latch decision after sense enable at {fire * 1e9:.2f} ns")
+    return found
+
+
+def lowest_value(waves, name, start, stop):
+    """Lowest value of a waveform inside [start, stop], ends interpolated."""
+    times = waves["time"]
+    inside = waves[name][(times > start) & (times < stop)]
+    ends = [value_at(waves, name, start), value_at(waves, name, stop)]
+    return float(min(np.min(inside, initial=min(ends)), min(ends)))
+
+
 def smallest_split(waves, accesses, vdd):
-    """Smallest bitline split at sense enable in mV, positive when it reads right."""
+    """Smallest bitline split from sense enable to the latch's decision, in mV.
+
+    The split is positive when it reads right. It is taken at its lowest in
+    that window, because the StrongARM's kickback eats into it after sense
+    enable.
+    """
     reads = stimulus.expected_reads(accesses)
     smallest = None
     for bit in range(BITS):
         for (index, word, data), fire in zip(reads, sense_times(waves, accesses, vdd, bit)):
-            split = value_at(waves, f"v(xcore.bl{bit})", fire) - value_at(waves, f"v(xcore.blb{bit})", fire)
+            decided = decision_time(waves, bit, fire, stimulus.e0_time(index + 1), vdd)
+            difference = {"time": waves["time"],
+                          "split": waves[f"v(xcore.bl{bit})"] - waves[f"v(xcore.blb{bit})"]}
             if not (data >> bit) & 1:
-                split = -split
+                difference["split"] = -difference["split"]
+            split = lowest_value(difference, "split", fire, decided)
             smallest = split if smallest is None else min(smallest, split)
     return smallest * 1e3
 
 
-def access_time(waves, accesses, vdd):
-    """Slowest e0 to the last crossing of a dout bit to its read value, in ns."""
-    slowest = None
+def settle_times(waves, accesses, vdd):
+    """Clock edge at e0 and the last dout bit's final crossing, for each read."""
+    settled = []
     for index, word, data in stimulus.expected_reads(accesses):
         start = stimulus.e0_time(index)
         clock = crossing(waves, "v(clk)", vdd / 2, start - 0.5e-9, start + 0.5e-9, rising=True)
         if clock is None:
             raise WaveformError(f"v(clk): no rising edge near {start * 1e9:.2f} ns")
         stop = stimulus.e0_time(index + 1) - stimulus.SAMPLE_BEFORE_NEXT
+        latest = None
         for bit in range(BITS):
             rising = bool((data >> bit) & 1)
-            settled = crossing(waves, f"v(dout{bit})", vdd / 2, start, stop, rising, last=True)
-            if settled is None:
+            found = crossing(waves, f"v(dout{bit})", vdd / 2, start, stop, rising, last=True)
+            if found is None:
                 raise WaveformError(f"v(dout{bit}): did not reach its read value after {start * 1e9:.2f} ns")
-            delay = settled - clock
-            slowest = delay if slowest is None else max(slowest, delay)
-    return slowest * 1e9
+            latest = found if latest is None else max(latest, found)
+        settled.append((clock, latest))
+    return settled
+
+
+def access_time(waves, accesses, vdd):
+    """Slowest e0 to the last crossing of a dout bit to its read value, in ns."""
+    return max(latest - clock for clock, latest in settle_times(waves, accesses, vdd)) * 1e9
 
 
 def supply_energy(waves, name, vdd, start, stop):
@@ -232,6 +275,47 @@ def supply_energy(waves, name, vdd, start, stop):
     return -vdd * float(np.trapezoid(waves[name][mask], times[mask]))
 
 
+def clock_edges(waves, index, vdd):
+    """Rising clock edge at e0 and falling edge at e1 of one access."""
+    e0 = stimulus.e0_time(index)
+    rise = crossing(waves, "v(clk)", vdd / 2, e0 - 0.5e-9, e0 + 0.5e-9, rising=True)
+    fall = crossing(waves, "v(clk)", vdd / 2, e0 + 0.5e-9, e0 + stimulus.PERIOD, rising=False)
+    if rise is None or fall is None:
+        raise WaveformError(f"v(clk): no edges in the access at {e0 * 1e9:.2f} ns")
+    return rise, fall
+
+
+def sequencer_figures(waves, accesses, vdd):
+    """Latest wl_en, sae and addr_q edges after their clock edges, in ns."""
+    wl_en, sae, address = [], [], []
+    previous = 0
+    for index, access in enumerate(accesses):
+        rise, fall = clock_edges(waves, index, vdd)
+        window = stimulus.e0_time(index) + stimulus.PERIOD
+        if not access.write:
+            enable = crossing(waves, "v(wl_en)", vdd / 2, rise, window, rising=True)
+            sense = crossing(waves, "v(sae)", vdd / 2, fall, window + stimulus.PERIOD, rising=True)
+            if enable is None or sense is None:
+                raise WaveformError(f"read at {rise * 1e9:.2f} ns: wl_en or sae did not rise")
+            wl_en.append(enable - rise)
+            sae.append(sense - fall)
+        for bit in range(stimulus.ADDRESS_BITS):
+            new = (access.word >> bit) & 1
+            if new != (previous >> bit) & 1:
+                moved = crossing(waves, f"v(aq{bit})", vdd / 2, rise, window, rising=bool(new))
+                if moved is None:
+                    raise WaveformError(f"v(aq{bit}): did not move after {rise * 1e9:.2f} ns")
+                address.append(moved - rise)
+        previous = access.word
+    if not wl_en or not address:
+        raise WaveformError("the pattern has no read or no address change")
+    return {
+        "sequencer_wl_en": max(wl_en) * 1e9,
+        "sequencer_sae": max(sae) * 1e9,
+        "sequencer_addr_q": max(address) * 1e9,
+    }
+
+
 def cells_figures(waves, accesses, vdd):
     start = stimulus.e0_time(0)
     stop = stimulus.e0_time(len(accesses))
@@ -239,28 +323,34 @@ def cells_figures(waves, accesses, vdd):
     sequencer = supply_energy(waves, "i(vsequencer)", vdd, start, stop)
     total = core + sequencer
 
-    wordline = []
-    sense = []
-    for (index, word, data), fire in zip(stimulus.expected_reads(accesses),
-                                         sense_times(waves, accesses, vdd, BITS - 1)):
-        e0 = stimulus.e0_time(index)
-        clock_rise = crossing(waves, "v(clk)", vdd / 2, e0 - 0.5e-9, e0 + 0.5e-9, rising=True)
-        clock_fall = crossing(waves, "v(clk)", vdd / 2, e0 + 0.5e-9, e0 + stimulus.PERIOD, rising=False)
-        rise = crossing(waves, f"v(xcore.wl{word})", vdd / 2, e0, e0 + stimulus.PERIOD, rising=True)
-        if clock_rise is None or clock_fall is None or rise is None:
-            raise WaveformError(f"read at {e0 * 1e9:.2f} ns: clock edge or wordline rise missing")
+    far_sense = sense_times(waves, accesses, vdd, FAR_COLUMN)
+    wordline, opened, sense = [], [], []
+    for (index, word, data), fire in zip(stimulus.expected_reads(accesses), far_sense):
+        clock_rise, clock_fall = clock_edges(waves, index, vdd)
+        node = f"v({WORDLINE_FAR_NODE.format(word=word)})"
+        rise = crossing(waves, node, vdd / 2, clock_rise, clock_rise + stimulus.PERIOD, rising=True)
+        if rise is None:
+            raise WaveformError(f"read at {clock_rise * 1e9:.2f} ns: {node} did not rise")
+        fall = crossing(waves, node, vdd / 2, rise, stimulus.e0_time(index + 1), rising=False)
+        if fall is None:
+            raise WaveformError(f"read at {clock_rise * 1e9:.2f} ns: {node} did not fall")
         wordline.append(rise - clock_rise)
+        opened.append(fall - rise)
         sense.append(fire - clock_fall)
 
-    return {
-        "access_time": access_time(waves, accesses, vdd),
+    settled = settle_times(waves, accesses, vdd)
+    result = {
+        "access_time": max(latest - clock for clock, latest in settled) * 1e9,
         "bitline_split": smallest_split(waves, accesses, vdd),
         "energy_per_access": total / len(accesses) * 1e12,
         "sequencer_energy": sequencer / len(accesses) * 1e12,
         "sequencer_share": sequencer / total * 100,
         "e0_to_wordline": max(wordline) * 1e9,
+        "wordline_open": min(opened) * 1e9,
         "e1_to_sense_enable": max(sense) * 1e9,
+        "sense_enable_to_output": max(latest - fire for (_, latest), fire in zip(settled, far_sense)) * 1e9,
     }
+    return result
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -282,14 +372,21 @@ def figures(mode, folder, vdd):
     names = [f"v(dout{bit})" for bit in range(BITS)]
     names += [f"v(xcore.bl{bit})" for bit in range(BITS)]
     names += [f"v(xcore.blb{bit})" for bit in range(BITS)]
-    names += [f"v({SENSE_ENABLE_NODE.format(bit=bit)})" for bit in range(BITS)]
+    for node in (SENSE_ENABLE_NODE, SET_NODE, RESET_NODE):
+        names += [f"v({node.format(bit=bit)})" for bit in range(BITS)]
+    if mode in ("checkerboard", "cells"):
+        names += ["v(clk)"] + [f"v({node})" for node in SEQUENCER_NODES]
     if mode == "cells":
-        names += ["v(clk)", "i(vcore)", "i(vsequencer)", "v(xcore.wl0)", "v(xcore.wl15)"]
+        names += ["i(vcore)", "i(vsequencer)"]
+        names += [f"v({WORDLINE_FAR_NODE.format(word=word)})" for word in sorted(
+            {word for _, word, _ in stimulus.expected_reads(accesses)})]
     waves = load_waves(path, names)
     result = {
         "read_errors": read_errors(waves, accesses, vdd),
         "bitline_split": smallest_split(waves, accesses, vdd),
     }
+    if mode in ("checkerboard", "cells"):
+        result.update(sequencer_figures(waves, accesses, vdd))
     if mode == "cells":
         result.update(cells_figures(waves, accesses, vdd))
     return result

@@ -29,13 +29,19 @@ Xb_a1  s_a1    vss vss vdd vdd a1    sky130_fd_sc_hd__buf_2
 Xb_a2  s_a2    vss vss vdd vdd a2    sky130_fd_sc_hd__buf_2
 Xb_a3  s_a3    vss vss vdd vdd a3    sky130_fd_sc_hd__buf_2
 
+* The read close stays low, so every wordline is opened by wl_en alone.
+Xb_cl  vss     vss vss vdd vdd close sky130_fd_sc_hd__buf_2
+
 * ----------------------------------------------------------------------------
 * Decoder and wordline loads
 * ----------------------------------------------------------------------------
-* 32 access gates and the wire, about 40 fF a wordline
+* 32 access gates and the wire, about 40 fF a wordline, and the replica
+* row's gate on en_n
 
-Xdut a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
-+ wl13 wl14 wl15 vdd vdd vss row_decoder
+Xdut a0 a1 a2 a3 wl_en close en_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
++ wl11 wl12 wl13 wl14 wl15 vdd vdd vss row_decoder
+
+Cen_n en_n vss 2f
 
 Cwl0  wl0  vss 40f
 Cwl1  wl1  vss 40f

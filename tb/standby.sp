@@ -3,6 +3,9 @@ standby testbench: whole macro after a write, clock stopped
 * standby.sp   standby leakage of the macro
 * ============================================================================
 
+* wire loads of the core at their estimate; the crossings move them
+.param wire_scale = 1
+
 .include tb/include/stimulus_standby.sp
 .include tb/include/sequencer_cells.sp
 .include cells/sram_core.sp

@@ -29,7 +29,8 @@ def step_wave(times, changes, initial=0.0):
     return values
 
 
-def macro_waves(accesses, flip=None, split=0.2, sense_delay=1.5e-9, dout_delay=2.0e-9):
+def macro_waves(accesses, flip=None, split=0.2, sense_delay=1.5e-9, dout_delay=2.0e-9,
+                decision_delay=0.2e-9):
     """Ideal macro waveforms: right data, a fixed split and fixed delays."""
     stop = stimulus.stop_time(accesses)
     times = timeline(stop)
@@ -56,6 +57,14 @@ def macro_waves(accesses, flip=None, split=0.2, sense_delay=1.5e-9, dout_delay=2
             waves[f"v(xcore.{side}{bit})"][window] = VDD - split
         node = f"v({readback.SENSE_ENABLE_NODE.format(bit=bit)})"
         waves[node] = step_wave(times, sense)
+        # the losing StrongARM output falls decision_delay after sense enable
+        falls = {"set": [], "reset": []}
+        for index, word, data in reads:
+            fire = stimulus.e0_time(index) + sense_delay
+            loser = "set" if (data >> bit) & 1 else "reset"
+            falls[loser] += [(fire + decision_delay - 10e-12, 0.0), (fire + 1e-9, VDD)]
+        waves[f"v({readback.SET_NODE.format(bit=bit)})"] = step_wave(times, falls["set"], VDD)
+        waves[f"v({readback.RESET_NODE.format(bit=bit)})"] = step_wave(times, falls["reset"], VDD)
     return waves
 
 # ----------------------------------------------------------------------------
@@ -154,6 +163,128 @@ def test_split_takes_the_smallest_in_either_order(order):
         for side in ("bl", "blb"):
             waves[f"v(xcore.{side}{bit})"] = other[f"v(xcore.{side}{bit})"]
     assert readback.smallest_split(waves, accesses, VDD) == pytest.approx(120, abs=1)
+
+
+def kick(waves, bit, start, stop, depth):
+    """Pull the high bitline of one column down by depth inside [start, stop]."""
+    times = waves["time"]
+    window = (times >= start) & (times <= stop)
+    for side in ("bl", "blb"):
+        name = f"v(xcore.{side}{bit})"
+        high = waves[name] > VDD - 1e-6
+        waves[name] = np.where(window & high, VDD - depth, waves[name])
+
+
+def test_split_is_lowest_between_sense_enable_and_decision():
+    accesses = stimulus.cells()
+    waves = macro_waves(accesses, split=0.3, decision_delay=0.2e-9)
+    fire = stimulus.e0_time(2) + 1.5e-9
+    # kickback inside the window counts, a deeper one after the decision does not
+    kick(waves, 9, fire + 0.05e-9, fire + 0.12e-9, 0.1)
+    kick(waves, 4, fire + 0.4e-9, fire + 0.8e-9, 0.25)
+    assert readback.smallest_split(waves, accesses, VDD) == pytest.approx(200, abs=1)
+
+
+def test_split_without_a_decision_fails():
+    accesses = stimulus.cells()
+    waves = macro_waves(accesses)
+    waves[f"v({readback.SET_NODE.format(bit=5)})"] = np.full_like(waves["time"], VDD)
+    waves[f"v({readback.RESET_NODE.format(bit=5)})"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(readback.WaveformError, match="decision"):
+        readback.smallest_split(waves, accesses, VDD)
+
+
+def clock_wave(waves, accesses):
+    return step_wave(waves["time"], [(stimulus.e0_time(i) + d, v) for i in range(len(accesses))
+                                     for d, v in ((0, VDD), (1.25e-9, 0.0), (2.5e-9, VDD), (3.75e-9, 0.0))])
+
+
+def sequencer_waves(accesses, wl_en_delay=0.6e-9, sae_delay=0.7e-9, address_delay=0.5e-9, slow=None):
+    """Sequencer outputs at fixed delays after their clock edges, one access slow."""
+    waves = macro_waves(accesses)
+    waves["v(clk)"] = clock_wave(waves, accesses)
+    enable, sense = [], []
+    address = {bit: [] for bit in range(4)}
+    for index, access in enumerate(accesses):
+        e0 = stimulus.e0_time(index)
+        extra = {"wl_en": 0.0, "sae": 0.0, "addr": 0.0}
+        if slow is not None and slow[0] == index:
+            extra[slow[1]] = slow[2]
+        if not access.write:
+            enable += [(e0 + wl_en_delay + extra["wl_en"], VDD), (e0 + 1.3e-9, 0.0)]
+            sense += [(e0 + 1.25e-9 + sae_delay + extra["sae"], VDD), (e0 + 3.8e-9, 0.0)]
+        for bit in range(4):
+            address[bit].append((e0 + address_delay + extra["addr"], VDD * ((access.word >> bit) & 1)))
+    waves["v(wl_en)"] = step_wave(waves["time"], enable)
+    waves["v(sae)"] = step_wave(waves["time"], sense)
+    for bit in range(4):
+        waves[f"v(aq{bit})"] = step_wave(waves["time"], address[bit])
+    return waves
+
+
+def test_sequencer_edges_known_answer():
+    accesses = stimulus.cells()
+    figures = readback.sequencer_figures(sequencer_waves(accesses), accesses, VDD)
+    assert figures["sequencer_wl_en"] == pytest.approx(0.6, abs=0.02)
+    assert figures["sequencer_sae"] == pytest.approx(0.7, abs=0.02)
+    assert figures["sequencer_addr_q"] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("index", [2, 7])
+@pytest.mark.parametrize("signal", ["wl_en", "sae", "addr"])
+def test_sequencer_edges_take_the_latest(signal, index):
+    # accesses 2 and 7 are reads that change the address, one early and one late
+    accesses = stimulus.cells()
+    waves = sequencer_waves(accesses, slow=(index, signal, 0.3e-9))
+    figures = readback.sequencer_figures(waves, accesses, VDD)
+    name = {"wl_en": "sequencer_wl_en", "sae": "sequencer_sae", "addr": "sequencer_addr_q"}[signal]
+    base = {"wl_en": 0.6, "sae": 0.7, "addr": 0.5}[signal]
+    assert figures[name] == pytest.approx(base + 0.3, abs=0.02)
+
+
+def test_sequencer_edge_that_never_comes_fails():
+    accesses = stimulus.cells()
+    waves = sequencer_waves(accesses)
+    waves["v(sae)"] = np.zeros_like(waves["time"])
+    with pytest.raises(readback.WaveformError, match="sae"):
+        readback.sequencer_figures(waves, accesses, VDD)
+
+
+def cells_waves(accesses, open_times=None):
+    """Sequencer and macro waves with supply currents and far-end wordlines."""
+    waves = sequencer_waves(accesses)
+    waves["i(vcore)"] = np.full_like(waves["time"], -1e-3)
+    waves["i(vsequencer)"] = np.full_like(waves["time"], -0.5e-3)
+    pulses = {word: [] for word in range(readback.WORDS)}
+    for number, (index, word, data) in enumerate(stimulus.expected_reads(accesses)):
+        e0 = stimulus.e0_time(index)
+        width = open_times[number] if open_times else 0.4e-9
+        pulses[word] += [(e0 + 1.0e-9, VDD), (e0 + 1.0e-9 + width, 0.0)]
+    for word, changes in pulses.items():
+        waves[f"v({readback.WORDLINE_FAR_NODE.format(word=word)})"] = step_wave(waves["time"], changes)
+    return waves
+
+
+def test_cells_figures_known_answer():
+    accesses = stimulus.cells()
+    figures = readback.cells_figures(cells_waves(accesses), accesses, VDD)
+    # 1.5 mA from 1.8 V over one 10 ns access
+    assert figures["energy_per_access"] == pytest.approx(27.0, rel=0.01)
+    assert figures["sequencer_share"] == pytest.approx(100 / 3, rel=0.01)
+    assert figures["e0_to_wordline"] == pytest.approx(1.0, abs=0.02)
+    assert figures["wordline_open"] == pytest.approx(0.4, abs=0.02)
+    # sense enable 1.5 ns after e0, dout 2.0 ns after e0
+    assert figures["e1_to_sense_enable"] == pytest.approx(0.25, abs=0.02)
+    assert figures["sense_enable_to_output"] == pytest.approx(0.5, abs=0.03)
+
+
+@pytest.mark.parametrize("short", [0, 3])
+def test_wordline_open_takes_the_shortest(short):
+    accesses = stimulus.cells()
+    widths = [0.5e-9] * 4
+    widths[short] = 0.2e-9
+    figures = readback.cells_figures(cells_waves(accesses, widths), accesses, VDD)
+    assert figures["wordline_open"] == pytest.approx(0.2, abs=0.02)
 
 
 def test_access_time_known_answer():
