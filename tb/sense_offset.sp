@@ -4,19 +4,20 @@ sense_offset   input offset of the sense amplifier
 * ============================================================================
 
 .param differential=0
+.param depth=0.1
 
 * ----------------------------------------------------------------------------
 * Supply and stimulus
 * ----------------------------------------------------------------------------
-* The bitlines sit at vdd - 0.1 V, the middle of the 0.3 V below vdd in which
-* they are sensed. Each is a 30 fF bitline charged through 1 MOhm, so it takes
-* its level from the operating point and then floats through the decision, as
-* a bitline does once its precharge is off. The kickback stays on it.
+* The bitlines sit depth below vdd. Each is a 30 fF bitline charged through
+* 1 MOhm, so it takes its level from the operating point and then floats
+* through the decision, as a bitline does once its precharge is off. The
+* kickback stays on it.
 
 Vsupply  vdd         0  {vdd}
 
-Vbl      bl_source   0  {vdd - 0.1 + 0.5e-3*differential}
-Vblb     blb_source  0  {vdd - 0.1 - 0.5e-3*differential}
+Vbl      bl_source   0  {vdd - depth + 0.5e-3*differential}
+Vblb     blb_source  0  {vdd - depth - 0.5e-3*differential}
 Rbl      bl_source   bl   1meg
 Rblb     blb_source  blb  1meg
 Cbl      bl          0  30f
@@ -45,7 +46,7 @@ Cdout    dout        0  10f
 * balanced and, with no noise in ngspice, never resolves.
 *
 * Each decision is read 2.8 ns after sae rises. Near the trip point the latch
-* regenerates slowly at ss and sf (cold, 1.62 V, about 150 ps for each factor
+* regenerates slowly at ss (cold, 1.62 V, about 150 ps for each factor
 * of e), and a trial within a few nanovolts of it still needs about 2 ns.
 * A 10 ps step reads within 0.2 mV of a 2 ps one (three samples at sf).
 *
@@ -55,84 +56,120 @@ Cdout    dout        0  10f
 * half interval (62.5 uV), so the tried level stays inside the bounds.
 
 .control
+* Common modes of the macro's reads at sense enable, as depth below vdd:
+* 0.22 V (fs, shallowest) to 0.39 V (ff, deepest) over every column and read
+* of macro_cells at the five corners, nominal devices.
+let depth_high = 0.22
+let depth_low  = 0.39
+
 let bottom = -64.03125
 let top    = 63.96875
-let low    = bottom
-let high   = top
 let steps  = 11
-let step   = 0
-let failed = 0
 let nudge  = 0.05
+let failed = 0
+let mode   = 0
 
-while step lt steps
-  let trial = (low + high) / 2
-  let attempt = 0
-  let resolved = 0
+* results made before the first run, so they stay visible across its plots
+let result_high = 0
+let result_low  = 0
 
-  while attempt lt 2
-    if attempt gt 0
-      let trial = trial + nudge
+while mode lt 2
+  if mode = 0
+    alterparam depth = $&depth_high
+  else
+    alterparam depth = $&depth_low
+  end
+  let low  = bottom
+  let high = top
+  let step = 0
+
+  while step lt steps
+    let trial = (low + high) / 2
+    let attempt = 0
+    let resolved = 0
+
+    while attempt lt 2
+      if attempt gt 0
+        let trial = trial + nudge
+      end
+      alterparam differential = $&trial
+      reset
+      tran 10p 4n
+
+      * decision before sae falls, hold after, kept out of the printed figures
+      let rail          = -1
+      let dout_decided  = -1
+      let set_decided   = -1
+      let reset_decided = -1
+      let dout_held     = -1
+      meas tran rail          find v(vdd)          at=3n > /dev/null
+      meas tran dout_decided  find v(dout)         at=3n > /dev/null
+      meas tran set_decided   find v(xdut.set_n)   at=3n > /dev/null
+      meas tran reset_decided find v(xdut.reset_n) at=3n > /dev/null
+      meas tran dout_held     find v(dout)         at=3.9n > /dev/null
+
+      * each node within a tenth of vdd of a rail, dout agreeing with the StrongARM
+      let dout_high  = dout_decided gt 0.9*rail and dout_decided lt 1.1*rail
+      let dout_low   = dout_decided gt -0.1*rail and dout_decided lt 0.1*rail
+      let held_high  = dout_held gt 0.9*rail and dout_held lt 1.1*rail
+      let held_low   = dout_held gt -0.1*rail and dout_held lt 0.1*rail
+      let set_high   = set_decided gt 0.9*rail and set_decided lt 1.1*rail
+      let set_low    = set_decided gt -0.1*rail and set_decided lt 0.1*rail
+      let reset_high = reset_decided gt 0.9*rail and reset_decided lt 1.1*rail
+      let reset_low  = reset_decided gt -0.1*rail and reset_decided lt 0.1*rail
+      let took_bl    = dout_high and held_high and set_low and reset_high
+      let took_blb   = dout_low and held_low and reset_low and set_high
+      let resolved   = rail gt 0 and (took_bl or took_blb)
+      if resolved = 1
+        break
+      end
+      let attempt = attempt + 1
     end
-    alterparam differential = $&trial
-    reset
-    tran 10p 4n
 
-    * decision before sae falls, hold after, kept out of the printed figures
-    let rail          = -1
-    let dout_decided  = -1
-    let set_decided   = -1
-    let reset_decided = -1
-    let dout_held     = -1
-    meas tran rail          find v(vdd)          at=3n > /dev/null
-    meas tran dout_decided  find v(dout)         at=3n > /dev/null
-    meas tran set_decided   find v(xdut.set_n)   at=3n > /dev/null
-    meas tran reset_decided find v(xdut.reset_n) at=3n > /dev/null
-    meas tran dout_held     find v(dout)         at=3.9n > /dev/null
-
-    * each node within a tenth of vdd of a rail, dout agreeing with the StrongARM
-    let dout_high  = dout_decided gt 0.9*rail and dout_decided lt 1.1*rail
-    let dout_low   = dout_decided gt -0.1*rail and dout_decided lt 0.1*rail
-    let held_high  = dout_held gt 0.9*rail and dout_held lt 1.1*rail
-    let held_low   = dout_held gt -0.1*rail and dout_held lt 0.1*rail
-    let set_high   = set_decided gt 0.9*rail and set_decided lt 1.1*rail
-    let set_low    = set_decided gt -0.1*rail and set_decided lt 0.1*rail
-    let reset_high = reset_decided gt 0.9*rail and reset_decided lt 1.1*rail
-    let reset_low  = reset_decided gt -0.1*rail and reset_decided lt 0.1*rail
-    let took_bl    = dout_high and held_high and set_low and reset_high
-    let took_blb   = dout_low and held_low and reset_low and set_high
-    let resolved   = rail gt 0 and (took_bl or took_blb)
-    if resolved = 1
+    if resolved = 0
+      echo "Error: sense_offset step $&step at $&trial mV did not resolve"
+      let failed = 1
       break
     end
-    let attempt = attempt + 1
+
+    if took_bl
+      let high = trial
+    else
+      let low = trial
+    end
+    let step = step + 1
   end
 
-  if resolved = 0
-    echo "Error: sense_offset step $&step at $&trial mV did not resolve"
-    let failed = 1
+  * a trip point outside the range never moves one bound
+  if failed = 0
+    if low eq bottom or high eq top
+      echo "Error: sense_offset trip point outside -64 to +64 mV"
+      let failed = 1
+    end
+  end
+  if failed
     break
   end
 
-  if took_bl
-    let high = trial
+  if mode = 0
+    let result_high = -(low + high) / 2
   else
-    let low = trial
+    let result_low = -(low + high) / 2
   end
-  let step = step + 1
+  let mode = mode + 1
 end
 
-* a trip point outside the range never moves one bound
-if failed = 0
-  if low eq bottom or high eq top
-    echo "Error: sense_offset trip point outside -64 to +64 mV"
-    let failed = 1
-  end
-end
 if failed
   quit 1
 end
 
-let offset = -(low + high) / 2
+* the larger of the two, sign kept, so each sample counts at its worse common mode
+let offset_high_common = result_high
+let offset_low_common = result_low
+let take_high = abs(result_high) ge abs(result_low)
+let offset = take_high * result_high + (1 - take_high) * result_low
+print offset_high_common
+print offset_low_common
 print offset
 .endc
 

@@ -62,6 +62,28 @@ def test_minus_10_mv_in_series_with_bl(readings):
     assert readings[-10] == pytest.approx(-10.0, abs=1.0), f"baseline {readings[0]} mV"
 
 # ----------------------------------------------------------------------------
+# The worse of the two common modes
+# ----------------------------------------------------------------------------
+
+
+def common_mode_figures(folder):
+    log = (folder / "sense_offset.log").read_text()
+    found = dict(re.findall(r"(?m)^\s*(offset_high_common|offset_low_common)\s*=\s*(\S+)\s*$", log))
+    return float(found["offset_high_common"]), float(found["offset_low_common"])
+
+
+@pytest.mark.parametrize("high, low", [(4, 10), (10, 4), (4, -10)])
+def test_offset_takes_the_larger_of_the_two_common_modes(tmp_path, high, low):
+    # a source that differs between the two common modes, larger at one of them
+    text = with_series_source(offset.deck("tt", 1.8, 27), 0)
+    text = replaced(text, "Vseries  bl_pin bl 0m", f"Vseries  bl_pin bl {{depth > 0.3 ? {low}e-3 : {high}e-3}}")
+    value = offset.measure(text, tmp_path)
+    at_high, at_low = common_mode_figures(tmp_path)
+    assert at_high == pytest.approx(high, abs=1.0)
+    assert at_low == pytest.approx(low, abs=1.0)
+    assert value == pytest.approx(low if abs(low) > abs(high) else high, abs=1.0)
+
+# ----------------------------------------------------------------------------
 # Runs that must give no figure
 # ----------------------------------------------------------------------------
 
