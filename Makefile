@@ -38,8 +38,11 @@ test: build
 checkerboard: build
 	$(SIGNOFF) sim signoff/lonbit.toml macro_cosim --corner tt --samples 0
 
+# A macro run holds up to about 3 GB, so at most six go at once.
+SIGNOFF_JOBS ?= $(shell jobs=$$(nproc); [ $$jobs -gt 6 ] && jobs=6; echo $$jobs)
+
 signoff: build
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 clean:
 	rm -rf build
