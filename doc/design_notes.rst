@@ -23,6 +23,80 @@ loaded in 3 s under ngspice's ``hsa`` compatibility mode, which the kit's own
 set-up uses. The configuration now passes ``set ngbehavior=hsa`` to every
 run through its ``[spice]`` start-up lines.
 
+1.2 Solver and step limit
+-------------------------
+
+Each setting below was tried on one macro_cells run at tt (85 ns, the landed
+macro, the sequencer as kit cells), two runs at a time on a machine that
+other work was loading. CPU times under such load move by a third from run
+to run, so the iteration and time-point counts that ngspice reports
+(``rusage all``) are the firmer measure. A setting was kept only if every
+printed figure stayed within 1 % and every time within 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - Time points
+     - Newton iterations
+     - Access time (ns)
+     - Energy (pJ)
+   * - default solver (Sparse 1.3)
+     - 674
+     - 2,133
+     - 10,167
+     - 2.3909
+     - 5.7378
+   * - KLU
+     - 555 (364 in a second run)
+     - 2,133
+     - 10,167
+     - 2.3909
+     - 5.7378
+   * - KLU, step limit 100 ps in place of 50 ps
+     - 429
+     - 1,435
+     - 8,078
+     - 2.4467
+     - 5.7968
+   * - KLU, trtol = 14 in place of 7
+     - 248
+     - 2,109
+     - 10,082
+     - 2.3910
+     - 5.7291
+   * - KLU, Gear integration
+     - 279
+     - 2,426
+     - 11,624
+     - 2.3966
+     - 5.7567
+
+KLU gave every figure to five digits and is kept (``[spice] options`` in
+``signoff/lonbit.toml``). The 100 ps step limit moved the access time by
+56 ps and the energy by 1.0 %, so every deck keeps its 50 ps limit, which
+sets about 1,700 of the 2,133 time points. A larger trtol saved 1 % of the
+iterations, inside the noise of the CPU time, and Gear integration took more
+iterations, so neither is kept. The operating point costs 2.8 s of the
+361 s of analysis.
+
+1.3 Memory of a macro run
+-------------------------
+
+Every macro run holds 2.8 GB. Scratch decks of one kit nfet_01v8 repeated
+250, 500 and 1,000 times, with the models that signoff's header includes,
+held 0.21, 0.41 and 0.80 GB, or 777 kB for each device. The same devices
+with a copy of the kit's subcircuit that keeps only the one binned card
+their size selects held 47 kB each. The kit's nfet_01v8 carries 48 binned
+``.model`` cards whose parameters depend on the instance's width and
+fingers, so ngspice makes all 48 for every instance, and about 94 % of a
+run's memory goes to cards that the instance never uses. The header and its
+models are signoff's, and the project's cells must use the kit's devices,
+so the project cannot cut this. What it can set is how many macro runs go at
+once: ``make signoff`` passes ``-j`` of at most six, so that runs of up to
+3 GB stay under 20 GB.
+
 2. Sequencer
 ============
 
@@ -70,8 +144,10 @@ The latch devices went from 3 and 2 um to 1 um, the output latch and its
 buffers to near minimum and the dout buffer to 0.84/1.68 um. The scratch
 deck then gave 149 fJ a read, and macro_cells at tt gave 5.74 pJ per access.
 The 30-sample offset sigma at tt rose from 12.2 mV to 18.8 mV (sense_offset,
-30 samples), still under the 30 mV stretch row. The split at sense enable is near the full supply (section 4.1), so the
-larger offset costs no read margin.
+30 samples), still under the 30 mV stretch row. The split at sense enable
+was then near the full supply (section 4.1), so the larger offset cost no
+read margin; since the replica close (section 4.3) the split is 0.42 to
+0.58 V, still about twenty times the largest offset sigma.
 
 4. Power
 ========
@@ -85,8 +161,9 @@ wordline stays open for about 0.8 ns. Each read therefore discharges one
 bitline of every column almost to ground, and macro_cells at tt measured a
 smallest split of 1.82 V. Reads cost as much bitline energy as writes. The
 cell is already at the kit's smallest width, and a longer access device
-would take the write margin below its budget at fs, so the swing is kept and
-the energy is recovered in the periphery.
+would take the write margin below its budget at fs, so the swing was kept and
+the energy recovered in the periphery. Section 4.3 has since cut the swing
+with a replica column that closes the read wordline.
 
 4.2 Standby leakage of minimum-length pfets
 -------------------------------------------
@@ -99,6 +176,67 @@ the sixteen wordline drivers together 4.7 uA. Every periphery pfet that is
 off across the full supply in standby is now 0.18 um long, and the wordline
 driver's pfet went from 3.6 to 4.2 um to keep its drive. The next standby
 run at ff gave 2.80 uA, of which the sequencer's kit cells draw 0.04 uA.
+
+4.3 Read wordline closed by a replica column
+--------------------------------------------
+
+Section 4.1's full swing is now cut by a replica column (``cells/replica_column.sp``):
+eight of the array's own cells on a replica wordline that every read opens,
+a bitline that falls about ten times as fast as a read bitline, and one
+NAND-like gate that raises ``close`` when either replica bitline falls.
+``close`` cuts the header of the wordline drivers' supply and turns on a
+small pull-down on every row's last stage. Four designs failed on the way,
+each in a scratch run of the macro:
+
+- Closing through the NOR's three-high stack gave a runt wordline at fs,
+  because the close arrived while the NOR was still rising. The close now
+  acts on the last stage alone.
+- A pull-down on the drivers' supply overlapped the header's turn-off and
+  drew up to 3.8 mA at tt while ``close`` was rising. The supply is now only
+  cut, and the wordline is pulled down by the row's own small nfet.
+- A chain of three inverters as the detector let the read bitlines split by
+  about 1 V at tt, against about 0.6 V for one gate, so one gate drives
+  ``close``.
+- Sixteen replica cells with a full-width replica row pulled the replica
+  bitline no faster, because the detector's gate is most of its load, and
+  cost 0.09 pJ more a read, so the replica has eight cells and a half-width
+  row.
+
+The cells' state is set by use: a latch grounds the replica bitline once
+``close`` rises, which writes q = 0 into every replica cell, and whichever
+replica bitline falls on the first read after power-up closes the wordline
+on time. In macro_cells (build/scratch runs of ``signoff sim ... macro_cells
+--samples 0``, schematic) the far end of the read wordline now stays open
+0.23 ns at tt and 0.38 ns at ss, and the smallest split between sense enable
+and the latch's decision is 511 mV (tt), 584 mV (ss), 550 mV (ff), 561 mV
+(sf) and 422 mV (fs).
+
+4.4 Data registers clocked on reads
+-----------------------------------
+
+The din registers shared the address registers' gated clock, so on every
+read they were clocked again and the write drivers' inputs toggled, which
+lifted both precharged bitlines about 45 mV above vdd. The data registers
+now take a clock gate of their own, enabled by a write alone
+(``rtl/lonbit_sequencer.sv``), and the Icarus test checks that a read keeps
+the written word. In macro_cells at tt the precharged bitlines still stand
+about 60 mV above vdd (1.86 V) at the start of a read; the cause of that
+lift was not traced.
+
+4.5 Energy per access against its aim
+-------------------------------------
+
+The aim for this revision was 5.4 pJ per access at tt; macro_cells at tt
+gives 5.69 pJ (schematic, nominal devices), which meets the 6 pJ row and
+misses the aim by 0.29 pJ. Read from the same run's supply current in
+0.5 ns windows: a write costs 2.7 to 2.9 pJ in the core and a read 4.1 to
+4.5 pJ, of which the sixteen sense amplifiers take about 1.3 pJ when sense
+enable rises and 0.7 pJ when it falls, the wordline, decoder and replica
+about 0.9 pJ, and the precharge after the read about 0.65 pJ. The
+sequencer's kit cells take 2.13 pJ of each access (37 %). The partial swing
+saved the read's bitline charge, about 0.7 pJ an access, but the sense
+amplifier's own switching was not reduced, and that is the next lever on
+the aim.
 
 5. Testbenches
 ==============
@@ -122,3 +260,29 @@ order, so the second and third reads returned the same data and no output
 moved. The access time of a read that does not move dout cannot be
 measured, and the readback refused it. The second pair of reads now runs in
 the opposite order, so every output bit moves on every read.
+
+5.3 A write driver fault that read back right
+---------------------------------------------
+
+The short column bench (``tb/column_readback.sp``) first wrote word 15 and
+read it straight back. With the planted weak write pull-down, the driver
+still pulled its bitline through its slow inner node after the write, and
+the cell read back right at ss and fs. Word 14 is now written with the
+opposite data just before each read of word 15, so the driver comes to the
+read holding the complement and din does not move at the read; the fault
+then reads wrong at every corner, and the clean column reads right. A din
+change during the read cut the split by 13 % in a scratch run, a second
+reason to keep din still. The bench opens the read wordline for a fixed
+0.17 ns, which does not track the corners as the replica column does: it
+splits 0.56 V at tt and 0.13 V at ss, and 0.14 ns gave a runt wordline at
+ss that split 32 mV.
+
+5.4 Model error refused for its size
+------------------------------------
+
+In trial runs at other cell sizes the margin model agreed with the
+transistors within 0.03 to 0.1 mV at some corners, and signoff refused such
+a model_error as a figure that seemed to lack its unit's prefix, which
+would have failed the agreement row for a model that agrees well. The
+margin_model bench now lists model_error and model_write_error in
+``as_printed``.

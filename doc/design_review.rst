@@ -13,6 +13,13 @@ run in the review. A second reading of the plan added cases S1 and S2. Each faul
 listed with the fix taken into the design and the test or run that covers it
 in this project.
 
+The landed macro was then reviewed twice more, with the project in hand.
+Those reviews ran DC solves of the cell at every process and temperature, a
+decoder run at ff, one clean-clone CI run, macro_cells at tt with two
+solvers, margin_model at three other cell geometries, and scratch decks of
+16 cells on one wordline with a gate-delay read pulse at the five corners.
+Their cases are R11 to R21 in section 2.
+
 1. Faults and coverage
 ======================
 
@@ -127,3 +134,109 @@ stands in ``signoff/pending``.
      - The sequencer's Icarus smoke test issues accesses after idle gaps of
        one to five periods. The full self-checking bench is not built yet
        (pending ``sequencer-bench``).
+
+2. Faults found in the landed macro
+===================================
+
+The table below gives the cases of the two later reviews in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The corner checkerboard ran the sequencer in Icarus behind 300 ps
+       bridges, so its wordline opened several tenths of a nanosecond early
+       against sae at ss, and the addr_q to wl_en skew was zero by
+       construction.
+     - serious
+     - macro_cosim runs the Yosys-mapped kit-cell sequencer at every corner,
+       the same netlist as macro_cells.
+     - macro_cosim and macro_cells print sequencer_wl_en, sequencer_sae and
+       sequencer_addr_q at every corner, and the README compares them.
+   * - R12
+     - Every read swung a bitline by about 1.8 V, so 5 fF more on each
+       bitline would break the 6 pJ row.
+     - serious
+     - The read wordline closes on a replica column of the array's own cells
+       (``cells/replica_column.sp``), and the data registers are clocked by
+       writes alone.
+     - macro_cells prints energy_per_access and the sequencer's share at tt,
+       and bitline_split at every corner.
+   * - R13
+     - One lumped capacitor on each wire put all 16 columns on one node, so
+       the far end was never timed.
+     - serious
+     - Wordlines, sae, pre_n, wd_en, din and dout are one pi segment of R and
+       C for each column pitch, from Magic's sky130A metal values. The
+       generator keeps the loads inside the column apart.
+     - macro_cells prints e0_to_wordline at the far end of the wordline and
+       e1_to_sense_enable in column 15. Tests of ``lonbit/netlist.py`` check
+       one segment's R and C.
+   * - R14
+     - CI took 72 minutes and 370 CPU minutes, each macro run held 2.3 to
+       2.8 GB, and the planted fault reran a 14-minute checkerboard.
+     - serious
+     - KLU, at most six macro runs at once, and the write fault aimed at a
+       short bench of one column (column_readback). The memory is traced to
+       the kit's binned model cards (design notes, section 1.3).
+     - The README's run-time table, from the cost of every simulator run that
+       ``lonbit.runcost`` sampled during one clean-clone CI run.
+   * - R15
+     - The lowest read margin of the nominal cell is at sf and 105 C, not at
+       the locked sf and -40 C.
+     - moderate
+     - sf runs at 105 C in the locked limits and in the margin model.
+     - cell_margins at sf runs at 105 C in CI. A test holds the model's
+       corners equal to the locked ones.
+   * - R16
+     - No row held the decoder's unselected_peak, the offset bench sensed
+       near vdd only, and a model error printed without its unit prefix was
+       refused.
+     - moderate
+     - Row decoder_unselected_peak; the offset search runs at the highest
+       and lowest common modes of the macro's reads and prints the larger
+       offset; margin_model and row_decoder list their small figures as
+       printed.
+     - row_decoder at every corner; the offset test that must return the
+       larger of two planted offsets in either order.
+   * - R17
+     - A gate-delay read pulse gave a runt wordline at fs and a split of
+       154 mV.
+     - blocker
+     - The replica column acts on the last driver stage of every row through
+       the decoder's wordline header, and wd_en keeps it off on writes.
+     - macro_cells prints the lowest split between sae and the latch's
+       decision at every corner, and the goal split_over_offset_sigma holds
+       it.
+   * - R18
+     - The kit's Liberty has no sf or fs corner, so a co-simulated sequencer
+       with Liberty delays would run sf and fs at another corner's timing.
+     - serious
+     - The corner pass runs the sequencer as kit cells (R11).
+     - As R11.
+   * - R19
+     - A model split from read current times the wordline-to-sae time is
+       seven times optimistic at fs.
+     - serious
+     - The behavioural model will integrate the read current over the
+       wordline's open time at each corner.
+     - macro_cells prints wordline_open at every corner for the model. The
+       behavioural model is not built yet (pending ``behavioural-model``).
+   * - R20
+     - At 0.64 of the default solver's time the CI would still take about
+       240 CPU minutes, and eight runs of 2.8 GB hold 22.4 GB.
+     - serious
+     - At most six macro runs at once, and the levers of R14.
+     - The README's run-time table, which states the excess over the aim.
+   * - R21
+     - One work order held the re-centring, the read close, the drawn
+       column and its extracted runs in series.
+     - moderate
+     - The schematic work and the drawn column are separate steps.
+     - None.
