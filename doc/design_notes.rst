@@ -81,6 +81,15 @@ iterations, inside the noise of the CPU time, and Gear integration took more
 iterations, so neither is kept. The operating point costs 2.8 s of the
 361 s of analysis.
 
+The other decks were not tried one by one. macro_cosim's 325 ns is the 32
+accesses of the checkerboard at 10 ns each, and macro_onehot's the same for
+the address walk, so neither can be shortened without leaving out words. A
+100 ps step limit on macro_cosim was started once, but its machine was shut
+down before it finished, and its figures were never read; it was not
+rerun, because the same limit moved macro_cells' access time by 56 ps.
+The short decks (cell_margins, sense_offset, row_decoder, column_readback)
+take under 9 CPU minutes together in CI and were left alone.
+
 1.3 Memory of a macro run
 -------------------------
 
@@ -205,10 +214,10 @@ each in a scratch run of the macro:
 The cells' state is set by use: a latch grounds the replica bitline once
 ``close`` rises, which writes q = 0 into every replica cell, and whichever
 replica bitline falls on the first read after power-up closes the wordline
-on time. In macro_cells (build/scratch runs of ``signoff sim ... macro_cells
---samples 0``, schematic) the far end of the read wordline now stays open
+on time. In macro_cells (the clean-clone CI run of commit 2107b6f,
+schematic, nominal devices) the far end of the read wordline now stays open
 0.23 ns at tt and 0.38 ns at ss, and the smallest split between sense enable
-and the latch's decision is 511 mV (tt), 584 mV (ss), 550 mV (ff), 561 mV
+and the latch's decision is 511 mV (tt), 584 mV (ss), 550 mV (ff), 536 mV
 (sf) and 422 mV (fs).
 
 4.4 Data registers clocked on reads
@@ -227,16 +236,20 @@ lift was not traced.
 -------------------------------------
 
 The aim for this revision was 5.4 pJ per access at tt; macro_cells at tt
-gives 5.69 pJ (schematic, nominal devices), which meets the 6 pJ row and
-misses the aim by 0.29 pJ. Read from the same run's supply current in
+gives 5.69 pJ (schematic, nominal devices, the clean-clone CI run of commit
+2107b6f and a scratch run of the same sources), which meets the 6 pJ row and
+misses the aim by 0.29 pJ. Read from the scratch run's supply current in
 0.5 ns windows: a write costs 2.7 to 2.9 pJ in the core and a read 4.1 to
-4.5 pJ, of which the sixteen sense amplifiers take about 1.3 pJ when sense
-enable rises and 0.7 pJ when it falls, the wordline, decoder and replica
-about 0.9 pJ, and the precharge after the read about 0.65 pJ. The
-sequencer's kit cells take 2.13 pJ of each access (37 %). The partial swing
-saved the read's bitline charge, about 0.7 pJ an access, but the sense
-amplifier's own switching was not reduced, and that is the next lever on
-the aim.
+4.5 pJ. Of a read, the window in which sense enable rises takes about
+1.3 pJ (the sixteen sense amplifiers with their enable buffers, the sae wire
+and the dout drivers) and the window in which it falls 0.7 pJ, the wordline,
+decoder and replica about 0.9 pJ, and the precharge after the read about
+0.65 pJ. The sequencer's kit cells take 2.13 pJ of each access (37 %). The
+partial swing saves about 0.7 pJ of bitline charge an access by estimate,
+yet the total fell only from 5.74 pJ to 5.69 pJ, so the replica column, the
+distributed wires and the larger cell took back most of it; how it divides
+among them was not measured. The sense path's switching is the largest
+share left, and the next lever on the aim.
 
 5. Testbenches
 ==============
@@ -286,3 +299,18 @@ a model_error as a figure that seemed to lack its unit's prefix, which
 would have failed the agreement row for a model that agrees well. The
 margin_model bench now lists model_error and model_write_error in
 ``as_printed``.
+
+5.5 Read solve through the transient fallback
+---------------------------------------------
+
+cell_margins solved the read point as one operating point with the wordline
+at vdd and a nodeset on the stored state. signoff noted that it converged
+only through ngspice's transient fallback, so the state that the solve
+settled in was not shown. The read point is now reached by a DC sweep of the
+wordline from ground to vdd in 10 mV steps, continuing from the state the
+nodeset holds with the access devices off; the deck fails unless the cell
+holds q below qb at both ends of the sweep, and prints the two node voltages.
+In the clean-clone CI run of commit 2107b6f every cell_margins run printed
+that line (for example ff, 1.62 V, sample 1: q at 0.252 V, qb at 1.620 V),
+and the sweep's steps converge with ngspice's gmin stepping, with no
+transient fallback in the logs.

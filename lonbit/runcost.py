@@ -152,7 +152,7 @@ def summary(rows):
 
 
 def table_text(rows):
-    lines = ["| bench | runs | CPU (min) | peak memory of one run (GB) |",
+    lines = ["| bench | runs | CPU (min) | peak memory of one run (GiB) |",
              "|---|---|---|---|"]
     total_runs, total_cpu = 0, 0.0
     for bench, (runs, cpu, peak) in sorted(summary(rows).items(), key=lambda item: -item[1][1]):

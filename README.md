@@ -5,14 +5,21 @@ lonbit is a 16-word by 16-bit single-port 6T SRAM macro on SKY130 (sky130A,
 and write margin budget that is spent against the kit's Vth mismatch before any
 layout exists: a Python model fits an alpha-power law to ngspice sweeps of the
 cell's own devices at every corner, solves KCL for Vread, Vtrip and the write trip
-point of the stored-zero state, and picks the smallest cell whose model mean
-minus 5 sigma holds 185 mV of read margin and 225 mV of write margin at every
-corner and at 1.62 V and 1.98 V. A SystemVerilog sequencer runs each access in
+point of the stored-zero state, and picks, among cells no more than 15 % larger
+than the landed cell, the one whose smaller slack against the model's read and
+write budgets (mean minus 5 sigma of 185 mV and 225 mV at every corner and at
+1.62 V and 1.98 V) is largest. A SystemVerilog sequencer runs each access in
 four periods of a 400 MHz clock, using both edges, so the macro runs at 100 MHz.
+A replica column of the array's own cells closes the read wordline once a few
+hundred millivolts have developed on the bitlines.
 
 The circuits are hand-written SPICE on the kit's devices, one block to a file
 under `cells/`, with the reason for each size beside the device. `sram_core.sp`
-is typed out by `lonbit/netlist.py` from its regular pattern.
+is typed out by `lonbit/netlist.py` from its regular pattern, with the
+estimated wire loads as one pi segment of R and C for each column pitch. The
+macro holds no kit resistor or capacitor: every wire load is an estimate from
+the metal values of Magic's sky130A tech file, so the corners' res and cap
+settings leave it alone, and the crossings scale it instead (section 4).
 
 ## 1. Block diagram
 
@@ -20,8 +27,8 @@ is typed out by `lonbit/netlist.py` from its regular pattern.
    clk  rst_n  cs  we  addr[3:0]  din[15:0]
     |     |     |   |      |          |
  +--v-----v-----v---v------v----------v--+
- | sequencer (rtl/lonbit_sequencer.sv)    |   Icarus through d_cosim, or
- | launch flops, clock-gated registers    |   Yosys-mapped sky130_fd_sc_hd cells
+ | sequencer (rtl/lonbit_sequencer.sv)    |   Yosys-mapped sky130_fd_sc_hd cells,
+ | launch flops, clock-gated registers    |   or Icarus through d_cosim
  +--+--------+-----------+---------------+
     | addr_q | wl_en     | pre_n, wd_en, sae, din_q[15:0]
  +--v--------v--+     +--v-------------------------------------------+
@@ -29,11 +36,21 @@ is typed out by `lonbit/netlist.py` from its regular pattern.
  | NAND predec. |---->|   16 x bitcell (6T, logic rules)              |
  | NOR select   | 0-15|   precharge   (PMOS precharge and equalizer)  |
  | 2-inv driver |     |   write_driver (tri-state inverters)          |
- +--------------+     |   sense_amp   (StrongARM, NAND SR latch)      |
-                      +------------------------+---------------------+
-                                               |
-                                          dout[15:0]
+ | supply header|     |   sense_amp   (StrongARM, NAND SR latch)      |
+ +--^------+----+     +------------------------+---------------------+
+    | close| en_n                              |
+ +--+------v-----------------+            dout[15:0]
+ | replica_column            |
+ | half-width replica row,   |
+ | 8 bitcells, detector      |
+ +---------------------------+
 ```
+
+The decoder's last stage draws from a supply header. On a read the replica
+row opens with the selected wordline, its bitline falls about ten times as
+fast as a read bitline (an estimate from the loads), and the detector raises `close`, which cuts the
+header and pulls every row's wordline down. wd_en holds the replica row off on
+a write, so a write keeps its full wordline.
 
 ## 2. Ports
 
@@ -56,39 +73,89 @@ ignored until the rising edge four periods later.
 
 The table gives each binding row of the specification with the figure that the
 named run printed. "Schematic" means the transistor netlists under `cells/`,
-simulated with junction areas and estimated wire loads. The column is not drawn yet, so no
-figure here comes from an extracted layout, and the rows meant for the extracted
-column are judged on the schematic (pending item `column-layout`).
+simulated with junction areas and the estimated wire loads of
+`cells/sram_core.sp`. The column is not drawn yet, so no figure here comes from
+an extracted layout, and the rows meant for the extracted column are judged on
+the schematic (pending item `column-layout`).
 
-Every figure below comes from the `.ci/run` of commit f1beec6 on a clean
-clone (`signoff run signoff/lonbit.toml`), except the two model lines, which
-come from `make size`. Margins are those of the named state q = 0, and the
-margin goals take the lowest mean over every corner and supply less four
-times the largest sigma.
+Every figure below comes from the `.ci/run` of commit 2107b6f on a clean
+clone (`signoff run signoff/lonbit.toml`, and `make size-check` for the two
+model lines). The previous column gives the figure of the landed macro
+(commit f1beec6, the same runs). Margins are those of the named state q = 0,
+and the margin goals take the lowest mean over every corner and supply less
+four times the largest sigma.
 
-| row | limit | result | where | bench | source |
-|---|---|---|---|---|---|
-| checkerboard at typical, bits read wrong | 0 | 0 | tt | macro_cosim | schematic |
-| checkerboard with mismatch, bits read wrong | 0 | 0 in 15 runs | 5 corners, 3 samples each | macro_cosim | schematic |
-| address walk (1 << i to word i), bits read wrong | 0 | 0 | tt | macro_onehot | schematic |
-| read access time | 4.0 ns | 3.10 ns | ss | macro_cells | schematic |
-| read access time, stretch | 3.0 ns | 3.10 ns, missed | ss | macro_cells | schematic |
-| read margin, mean - 4 sigma | 160 mV min | 315.6 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
-| write margin, mean - 4 sigma | 200 mV min | 225.4 mV | mean at fs 1.62 V, sigma at ff 1.98 V | cell_margins, 30 samples | schematic |
-| bitline split over offset sigma | 6 min | 69.4 (1547 mV over 22.3 mV) | split at fs, sigma at ff | macro_cells, sense_offset | schematic |
-| standby leakage | 15 uA | 2.76 uA | ff, 1.98 V, 105 C | standby | schematic |
-| energy per access | 6 pJ | 5.74 pJ, sequencer 2.22 pJ (38.7 %) | tt | macro_cells | schematic |
-| model read margin against transistors | 25 mV | 5.35 mV | fs | margin_model | model and schematic |
-| model read margin, mean - 5 sigma | 185 mV min | 323.4 mV | sf 1.62 V | `make size` | model |
-| model write margin, mean - 5 sigma | 225 mV min | 235.1 mV | fs 1.62 V | `make size` | model |
+| row | limit | result | previous | where | bench | source |
+|---|---|---|---|---|---|---|
+| checkerboard at typical, bits read wrong | 0 | 0 | 0 | tt | macro_cosim | schematic |
+| checkerboard with mismatch, bits read wrong | 0 | 0 in 15 runs | 0 in 15 runs | 5 corners, 3 samples each | macro_cosim | schematic |
+| address walk (1 << i to word i), bits read wrong | 0 | 0 | 0 | tt | macro_onehot | schematic |
+| read access time | 4.0 ns | 3.12 ns | 3.10 ns | ss | macro_cells | schematic |
+| read access time, stretch | 3.0 ns | 3.12 ns, missed by 0.12 ns | 3.10 ns, missed | ss | macro_cells | schematic |
+| read margin, mean - 4 sigma | 160 mV min | 378.3 mV (512.7 - 4 x 33.6) | 315.6 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
+| write margin, mean - 4 sigma | 200 mV min | 422.3 mV (558.5 - 4 x 34.1) | 225.4 mV | mean at fs 1.62 V, sigma at fs 1.98 V | cell_margins, 30 samples | schematic |
+| bitline split over offset sigma | 6 min | 22.9 (422.4 mV over 18.4 mV) | 69.4 | split at fs, sigma at ff | macro_cells, sense_offset | schematic |
+| standby leakage | 15 uA | 0.785 uA | 2.76 uA | ff, 1.98 V, 105 C | standby | schematic |
+| energy per access | 6 pJ | 5.69 pJ, sequencer 2.13 pJ (37.5 %) | 5.74 pJ | tt | macro_cells | schematic |
+| model read margin against transistors | 25 mV | 2.66 mV | 5.35 mV | ss | margin_model | model and schematic |
+| model read margin, mean - 5 sigma | 185 mV min | 368.4 mV | 323.4 mV | sf 1.62 V | `make size-check` | model |
+| model write margin, mean - 5 sigma | 225 mV min | 412.0 mV | 235.1 mV | fs 1.62 V | `make size-check` | model |
 
-The same runs give these figures behind the access time, at the slow corner:
-e0 to the wordline 1.56 ns, e1 to sense enable at column 15 1.24 ns, and a
-smallest bitline split of 1.64 V. The read current of the cell (67 uA at ss)
-discharges a bitline almost fully before sense enable. The sense amplifier's
-offset sigma over 30 samples is 18.8 mV (tt), 16.0 mV (ss), 22.3 mV (ff),
-16.5 mV (sf) and 17.6 mV (fs). The row decoder bench finds no high wordline
-with wl_en low and exactly one with it high, at every address and corner.
+The project's own rows, in the same run: the decoder's highest unselected
+wordline is 54.8 mV at ss (row `decoder_unselected_peak`, at most 100 mV; 0.086
+mV at tt), and the one-column write-and-read bench reads word 15 right after
+writes of 0 and 1 at all five corners (row `column_readback_errors`), while the
+planted weak write pull-down reads it wrong.
+
+The cell is now access 0.42/0.30 um, pull-down 0.46/0.15 um and pull-up
+0.42/0.30 um, an area proxy of 2.150 um^2, 14.3 % over the landed cell's
+1.882 um^2, chosen by `make size` as the cell of largest smaller slack
+(183.4 mV) against the model's budgets within 15 % of the landed area. Its
+read current is 67.1 uA at ss (model). The aims for this revision were read
+and write margins of at least 200 mV and 250 mV mean - 4 sigma, a split over
+offset sigma of at least 10, standby leakage under 2.76 uA and 5.4 pJ per
+access at tt: all are met except the energy, which misses its aim by
+0.29 pJ (design notes, section 4.5).
+
+### Read path at each corner
+
+From the five macro_cells runs of the same CI (nominal devices, schematic).
+e0 to wordline and e1 to sense enable are taken at column 15, the far end of
+the wordline and of sae. The wordline's open time is that of its far end. The
+split is the smallest from sense enable to the StrongARM's decision.
+
+| corner | access time (ns) | e0 to wordline (ns) | wordline open (ns) | e1 to sense enable (ns) | sense enable to output (ns) | smallest split (mV) | energy per access (pJ) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.40 | 1.06 | 0.23 | 0.74 | 0.40 | 511.4 | 5.69 |
+| ss | 3.12 | 1.63 | 0.38 | 1.22 | 0.60 | 584.4 | 4.37 |
+| ff | 2.18 | 0.85 | 0.19 | 0.59 | 0.31 | 550.4 | 7.69 |
+| sf | 2.64 | 1.26 | 0.30 | 0.87 | 0.48 | 536.0 | 4.63 |
+| fs | 2.62 | 1.33 | 0.35 | 0.86 | 0.49 | 422.4 | 4.77 |
+
+The energy row is set at typical alone; the ff figure is at 1.98 V. The sense
+path, e1 to sense enable at column 15, is 1.22 ns of the 3.12 ns at ss and
+is the lever on the 3.0 ns stretch row, which gates nothing. The sense
+amplifier's offset sigma over 30 samples, the larger of its two common modes,
+is 16.0 mV (tt), 13.5 mV (ss), 18.4 mV (ff), 15.8 mV (sf) and 14.6 mV (fs).
+
+### Sequencer timing in the corner checkerboard
+
+macro_cosim and macro_cells both run the Yosys-mapped kit-cell sequencer.
+The figures are the latest wl_en after e0, the latest sae after e1 and the
+latest addr_q bit after e0, in ns; macro_cosim's range covers its three
+mismatch samples, and at tt also its nominal run. The two benches run different
+access patterns, so addr_q moves on different bits.
+
+| corner | wl_en, macro_cells | wl_en, macro_cosim | sae, macro_cells | sae, macro_cosim | addr_q, macro_cells | addr_q, macro_cosim | largest difference |
+|---|---|---|---|---|---|---|---|
+| tt | 0.553 | 0.553 to 0.570 | 0.610 | 0.592 to 0.615 | 0.424 | 0.424 to 0.440 | 19 ps |
+| ss | 0.890 | 0.888 to 0.917 | 0.996 | 0.972 to 1.007 | 0.702 | 0.740 to 0.746 | 44 ps (addr_q) |
+| ff | 0.461 | 0.455 to 0.459 | 0.505 | 0.489 to 0.491 | 0.322 | 0.331 to 0.342 | 20 ps |
+| sf | 0.658 | 0.660 to 0.680 | 0.732 | 0.719 to 0.734 | 0.527 | 0.529 to 0.534 | 22 ps |
+| fs | 0.689 | 0.691 to 0.706 | 0.694 | 0.672 to 0.688 | 0.516 | 0.510 to 0.518 | 22 ps |
+
+Every edge of the corner checkerboard lies within 50 ps of macro_cells at
+all five corners.
 
 The sequencer's self-checking bench and its OpenROAD flow are not built yet,
 so their rows stand unmeasured in `signoff/pending`. Until then the Icarus
@@ -98,14 +165,46 @@ periods.
 
 The whole list of open items is `signoff/pending`, which CI prints.
 
-## 4. Tools
+## 4. Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at the
+crossings of the supply and temperature ranges, on the schematic without
+mismatch: cell_margins (cell), sense_offset (sense amplifier), row_decoder,
+column_readback (column) and macro_cells (the replica column, whose read
+close acts only in the whole macro). The macro holds no kit resistor or
+capacitor, so the wire loads of column_readback and of the core netlist take
+a factor of 1.2 with ss devices and 0.8 with ff devices in place of the
+corners' res and cap settings. The figures below come from one `make
+crossings -j 6` on the sources of commit 2107b6f; the full table is written
+to `build/crossings/crossings.md`.
+
+| point | wires | read margin (mV) | write margin (mV) | decoder delay (ns), unselected peak (mV) | column_readback errors, split (mV) | macro_cells errors, access (ns), split (mV), energy (pJ) |
+|---|---|---|---|---|---|---|
+| ss 105 C 1.62 V | 1.2 | 566.9 | 613.6 | 0.840, 1.84 | 0, 99.5 | 0, 2.95, 442.9, 4.67 |
+| ff 105 C 1.62 V | 0.8 | 541.4 | 664.6 | 0.589, 0.08 | 0, 515.5 | 0, 2.43, 524.6, 4.74 |
+| ff -40 C 1.98 V | 0.8 | 642.4 | 913.6 | 0.400, 0.10 | 0, 1339.8 | 0, 2.10, 753.5, 6.81 |
+| sf -40 C 1.62 V | 1 | 550.0 | 758.6 | 0.832, 0.26 | 0, 338.3 | 0, 2.91, 745.4, 4.32 |
+| fs -40 C 1.62 V | 1 | 597.1 | 579.6 | 0.707, 0.08 | 0, 310.5 | 0, 2.62, 439.8, 4.48 |
+| tt -40 C 1.80 V | 1 | 619.2 | 771.6 | 0.571, 0.18 | 0, 665.1 | 0, 2.41, 580.4, 5.52 |
+| tt 105 C 1.80 V | 1 | 600.1 | 731.6 | 0.588, 0.07 | 0, 466.0 | 0, 2.40, 512.8, 5.97 |
+
+Every block works at every crossing, and every row that signoff judges there
+is met except one: `signoff sim` judges the energy row at every point it
+runs, and at ff -40 C 1.98 V macro_cells gives 6.81 pJ, so that run exits 1.
+The specification sets energy at typical and 100 MHz alone, where it is met,
+so no case was added. The sense amplifier's nominal offset is 0 at every
+point (no mismatch in these runs). column_readback's split at ss 105 C is
+99.5 mV because its fixed 0.17 ns read pulse does not track the corners
+(design notes, section 5.3); the macro's replica close gives 442.9 mV there.
+
+## 5. Tools
 
 The project needs these tools on the machine:
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command; `signoff run signoff/lonbit.toml` runs every bench at every corner and judges each row |
-| ngspice 45 with XSPICE and `ivlng` | every simulation, the sequencer co-simulated through d_cosim |
+| ngspice 45 with XSPICE and `ivlng` | every simulation, the sequencer co-simulated through d_cosim in macro_onehot |
 | Icarus Verilog 13 | the sequencer's smoke test and its d_cosim image |
 | Yosys | maps the sequencer to sky130_fd_sc_hd cells for the transistor benches |
 | Python 3.11 | the margin model and the bench measurements (numpy, scipy and pytest, pinned in `pyproject.toml`) |
@@ -114,7 +213,7 @@ The project needs these tools on the machine:
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
-## 5. Use
+## 6. Use
 
 Two commands set up a fresh machine and run the main job and the tests:
 
@@ -126,31 +225,63 @@ make test             # builds everything, then runs the pytest suite
 `make signoff` runs the whole sign-off on each configuration in `signoff/`, as CI
 does (`.ci/run`). `make size` repeats the sizing run of the margin model, and
 `make size-check` fails unless it returns the sizes committed in
-`cells/bitcell.sp`.
+`cells/bitcell.sp`. `make crossings -j 6` runs the crossings of section 4.
 
-## 6. Run time
+## 7. Run time
 
-One macro_cosim run (325 ns with the sequencer in Icarus, about 2,900 MOSFETs)
-took 18 CPU minutes at tt, run alone on one core (sample 1 of
-checkerboard_corners). One macro_cells run (85 ns with the sequencer as kit
-cells) took 5.4 CPU minutes at tt. The whole `.ci/run` of commit f1beec6
-took 72 minutes of wall time and 370 CPU minutes on 8 cores, and ended in
-SIGNOFF OPEN with only the items of `signoff/pending` open.
+The `.ci/run` of commit 2107b6f on a clean clone took 2,872 s (47.9 minutes)
+of wall time on 8 cores and ended in SIGNOFF OPEN with only the items of
+`signoff/pending` open. `lonbit.runcost` sampled every ngspice process from
+/proc while sign-off ran; its table, from that run:
 
-This is beyond the 30 minutes planned for CI. The excess is taken by the 16
-macro_cosim runs of checkerboard_typical and checkerboard_corners and the one
-macro_onehot run (about 300 CPU minutes, in two waves of about 20 minutes on
-8 cores), and by the planted fault, which reruns checkerboard_typical alone
-on one core for 14 minutes after the other checks.
+| bench | runs | CPU (min) | peak memory of one run (GiB) |
+|---|---|---|---|
+| macro_cosim | 16 | 183.3 | 2.77 |
+| macro_cells | 5 | 20.3 | 2.75 |
+| macro_onehot | 1 | 8.2 | 2.29 |
+| sense_offset | 150 | 5.6 | 0.05 |
+| cell_margins | 227 | 1.4 | 0.03 |
+| column_readback (fault) | 5 | 1.3 | 0.34 |
+| standby | 1 | 1.2 | 2.75 |
+| column_readback | 5 | 1.1 | 0.34 |
+| row_decoder | 5 | 0.3 | 0.24 |
+| margin_model | 6 | 0.0 | 0.03 |
+| all | 421 | 222.9 | |
 
-## 7. Layout of the repository
+The table's peak column was headed GB in that run's output; the figures are
+VmHWM in KiB divided by 1024 twice, so the heading now reads GiB. Before
+sign-off, `make test` took 1.4 CPU minutes and `make size-check` 7.2 (both
+timed again with GNU time on the same clone), so the whole run took about
+232 CPU minutes.
+
+Against the plan (architecture, section 6.1):
+
+| target | plan | this run | status |
+|---|---|---|---|
+| wall time on 8 cores | 45 min | 47.9 min | missed by 2.9 min |
+| memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.77 GiB = 16.6 GiB (17.9 GB), a bound from the per-run peaks, not a sampled sum | met |
+| CPU time | aim 190 min | about 232 min | missed by about 42 min |
+
+The 16 macro_cosim runs of checkerboard_typical and checkerboard_corners
+take 183 of the CPU minutes: each simulates the 325 ns checkerboard with
+the kit-cell sequencer at the 50 ps step limit that design notes section
+1.2 keeps. The wall time is lengthened by macro_onehot, whose row comes last
+in signoff's order, so it starts after the other macro runs and runs alone
+for about seven minutes. On 2 cores the same CPU time needs at least 116
+minutes with both cores busy throughout, which leaves 4 minutes of the 120
+allowed for the parts of the run that keep one core idle, so a 2-core
+machine would likely not finish inside the limit; this was not run.
+The previous run (commit f1beec6) took 72 minutes and 370 CPU minutes.
+
+## 8. Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit for each block |
+| `cells/` | one SPICE subcircuit for each block, and the generated core netlist |
 | `rtl/` | the sequencer, its clock gate and its co-simulation wrapper |
 | `tb/` | ngspice testbenches, and in `tb/include/` their harness and generated stimulus |
-| `lonbit/` | the margin model, the sizing run and the bench measurements |
+| `lonbit/` | the margin model, the sizing run, the netlist generators and the bench measurements |
+| `mk/` | the Makefile's parts: model, RTL, core netlist and crossings |
 | `tests/` | pytest suite, the sequencer's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design review table and design notes |
