@@ -78,9 +78,10 @@ simulated with junction areas and the estimated wire loads of
 an extracted layout, and the rows meant for the extracted column are judged on
 the schematic (pending item `column-layout`).
 
-Every figure below comes from the `.ci/run` of commit 2107b6f on a clean
+Every figure below comes from the `.ci/run` of commit 94e3f4c on a clean
 clone (`signoff run signoff/lonbit.toml`, and `make size-check` for the two
-model lines). The previous column gives the figure of the landed macro
+model lines); the run of commit 2107b6f, whose circuits and benches are the
+same, printed the same figures. The previous column gives the figure of the landed macro
 (commit f1beec6, the same runs). Margins are those of the named state q = 0,
 and the margin goals take the lowest mean over every corner and supply less
 four times the largest sigma.
@@ -105,7 +106,10 @@ The project's own rows, in the same run: the decoder's highest unselected
 wordline is 54.8 mV at ss (row `decoder_unselected_peak`, at most 100 mV; 0.086
 mV at tt), and the one-column write-and-read bench reads word 15 right after
 writes of 0 and 1 at all five corners (row `column_readback_errors`), while the
-planted weak write pull-down reads it wrong.
+planted weak write pull-down reads it wrong. The 54.8 mV at ss is not a
+glitch: read from that run's waveforms, wordline 0 is still falling through
+55 mV at 3.5 ns, when the bench applies the next address, 1.2 ns after wl_en
+fell.
 
 The cell is now access 0.42/0.30 um, pull-down 0.46/0.15 um and pull-up
 0.42/0.30 um, an area proxy of 2.150 um^2, 14.3 % over the landed cell's
@@ -229,49 +233,54 @@ does (`.ci/run`). `make size` repeats the sizing run of the margin model, and
 
 ## 7. Run time
 
-The `.ci/run` of commit 2107b6f on a clean clone took 2,872 s (47.9 minutes)
+The `.ci/run` of commit 94e3f4c on a clean clone took 2,729 s (45.5 minutes)
 of wall time on 8 cores and ended in SIGNOFF OPEN with only the items of
-`signoff/pending` open. `lonbit.runcost` sampled every ngspice process from
-/proc while sign-off ran; its table, from that run:
+`signoff/pending` open; the run of commit 2107b6f, the same circuits and
+benches, took 2,872 s (47.9 minutes). `lonbit.runcost` sampled every ngspice
+process from /proc once a second while sign-off ran; its table, from the run
+of 94e3f4c:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 183.3 | 2.77 |
-| macro_cells | 5 | 20.3 | 2.75 |
-| macro_onehot | 1 | 8.2 | 2.29 |
-| sense_offset | 150 | 5.6 | 0.05 |
-| cell_margins | 227 | 1.4 | 0.03 |
-| column_readback (fault) | 5 | 1.3 | 0.34 |
-| standby | 1 | 1.2 | 2.75 |
-| column_readback | 5 | 1.1 | 0.34 |
+| macro_cosim | 16 | 167.9 | 2.77 |
+| macro_cells | 5 | 18.9 | 2.75 |
+| macro_onehot | 1 | 8.7 | 2.29 |
+| sense_offset | 150 | 5.3 | 0.05 |
+| column_readback (fault) | 5 | 1.2 | 0.34 |
+| cell_margins | 209 | 1.2 | 0.03 |
+| column_readback | 5 | 1.2 | 0.34 |
+| standby | 1 | 1.1 | 2.75 |
 | row_decoder | 5 | 0.3 | 0.24 |
-| margin_model | 6 | 0.0 | 0.03 |
-| all | 421 | 222.9 | |
+| margin_model | 6 | 0.0 | 0.02 |
+| all | 403 | 205.9 | |
 
-The table's peak column was headed GB in that run's output; the figures are
-VmHWM in KiB divided by 1024 twice, so the heading now reads GiB. Before
-sign-off, `make test` took 1.4 CPU minutes and `make size-check` 7.2 (both
-timed again with GNU time on the same clone), so the whole run took about
-232 CPU minutes.
+A process that ends between two samples is not seen: cell_margins made 300
+runs and the sampler saw 209, so its CPU time here is low by the unseen
+runs, each under a second. The same table from the run of 2107b6f gave 222.9
+CPU minutes in all, 183.3 of them for macro_cosim, from the same decks on a
+machine that other work was not loading; CPU times moved by 8 %
+between such runs. Before sign-off, `make test` took 1.4 CPU minutes and
+`make size-check` 7.2 (timed again with GNU time on the clone of 2107b6f),
+so the whole run took about 215 CPU minutes.
 
 Against the plan (architecture, section 6.1):
 
 | target | plan | this run | status |
 |---|---|---|---|
-| wall time on 8 cores | 45 min | 47.9 min | missed by 2.9 min |
+| wall time on 8 cores | 45 min | 45.5 min (47.9 min in the run of 2107b6f) | missed by 0.5 min |
 | memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.77 GiB = 16.6 GiB (17.9 GB), a bound from the per-run peaks, not a sampled sum | met |
-| CPU time | aim 190 min | about 232 min | missed by about 42 min |
+| CPU time | aim 190 min | about 215 min | missed by about 25 min |
 
 The 16 macro_cosim runs of checkerboard_typical and checkerboard_corners
-take 183 of the CPU minutes: each simulates the 325 ns checkerboard with
+take 168 of the CPU minutes: each simulates the 325 ns checkerboard with
 the kit-cell sequencer at the 50 ps step limit that design notes section
 1.2 keeps. The wall time is lengthened by macro_onehot, whose row comes last
 in signoff's order, so it starts after the other macro runs and runs alone
-for about seven minutes. On 2 cores the same CPU time needs at least 116
-minutes with both cores busy throughout, which leaves 4 minutes of the 120
-allowed for the parts of the run that keep one core idle, so a 2-core
-machine would likely not finish inside the limit; this was not run.
-The previous run (commit f1beec6) took 72 minutes and 370 CPU minutes.
+for about seven minutes. On 2 cores the same CPU time needs at least 108
+minutes with both cores busy throughout, which leaves 12 minutes of the 120
+allowed for the parts of the run that keep one core idle, such as the
+macro_onehot run at the end; a 2-core machine was not tried. The previous
+run (commit f1beec6) took 72 minutes and 370 CPU minutes.
 
 ## 8. Layout of the repository
 
