@@ -2,11 +2,10 @@
 # column_readback.py   figures of the one-column readback bench
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
-from lonbit.readback import (WaveformError, crossing, load_waves, logic_level, supply_voltage,
+from lonbit.readback import (WaveformError, crossing, load_waves, logic_level, print_figures,
                              value_at)
 
 WAVE_FILE = "column.txt"
@@ -100,18 +99,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python -m lonbit.column_readback", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("column_readback: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        values = figures(folder, supply_voltage())
-    except WaveformError as error:
-        print(f"column_readback: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("column_readback", figures)
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ RESET_NODE = "xcore.xcolumn{bit}.xsense.reset_n"
 
 # far end of each wordline, over column 15
 FAR_COLUMN = 15
-WORDLINE_FAR_NODE = "xcore.wl{word}_c15"
+WORDLINE_FAR_NODE = f"xcore.wl{{word}}_c{FAR_COLUMN}"
 
 # sequencer outputs at the core's ports
 SEQUENCER_NODES = ("wl_en", "sae", "aq0", "aq1", "aq2", "aq3")
@@ -240,14 +240,20 @@ def smallest_split(waves, accesses, vdd):
     return smallest * 1e3
 
 
+def clock_edge(waves, e0, vdd):
+    """Rising clock edge within half a nanosecond of a nominal e0."""
+    clock = crossing(waves, "v(clk)", vdd / 2, e0 - 0.5e-9, e0 + 0.5e-9, rising=True)
+    if clock is None:
+        raise WaveformError(f"v(clk): no rising edge near {e0 * 1e9:.2f} ns")
+    return clock
+
+
 def settle_times(waves, accesses, vdd):
     """Clock edge at e0 and the last dout bit's final crossing, for each read."""
     settled = []
     for index, word, data in stimulus.expected_reads(accesses):
         start = stimulus.e0_time(index)
-        clock = crossing(waves, "v(clk)", vdd / 2, start - 0.5e-9, start + 0.5e-9, rising=True)
-        if clock is None:
-            raise WaveformError(f"v(clk): no rising edge near {start * 1e9:.2f} ns")
+        clock = clock_edge(waves, start, vdd)
         stop = stimulus.e0_time(index + 1) - stimulus.SAMPLE_BEFORE_NEXT
         latest = None
         for bit in range(BITS):
@@ -278,10 +284,10 @@ def supply_energy(waves, name, vdd, start, stop):
 def clock_edges(waves, index, vdd):
     """Rising clock edge at e0 and falling edge at e1 of one access."""
     e0 = stimulus.e0_time(index)
-    rise = crossing(waves, "v(clk)", vdd / 2, e0 - 0.5e-9, e0 + 0.5e-9, rising=True)
+    rise = clock_edge(waves, e0, vdd)
     fall = crossing(waves, "v(clk)", vdd / 2, e0 + 0.5e-9, e0 + stimulus.PERIOD, rising=False)
-    if rise is None or fall is None:
-        raise WaveformError(f"v(clk): no edges in the access at {e0 * 1e9:.2f} ns")
+    if fall is None:
+        raise WaveformError(f"v(clk): no falling edge in the access at {e0 * 1e9:.2f} ns")
     return rise, fall
 
 
@@ -339,9 +345,8 @@ def cells_figures(waves, accesses, vdd):
         sense.append(fire - clock_fall)
 
     settled = settle_times(waves, accesses, vdd)
-    result = {
+    return {
         "access_time": max(latest - clock for clock, latest in settled) * 1e9,
-        "bitline_split": smallest_split(waves, accesses, vdd),
         "energy_per_access": total / len(accesses) * 1e12,
         "sequencer_energy": sequencer / len(accesses) * 1e12,
         "sequencer_share": sequencer / total * 100,
@@ -350,7 +355,6 @@ def cells_figures(waves, accesses, vdd):
         "e1_to_sense_enable": max(sense) * 1e9,
         "sense_enable_to_output": max(latest - fire for (_, latest), fire in zip(settled, far_sense)) * 1e9,
     }
-    return result
 
 # ----------------------------------------------------------------------------
 # Command line
@@ -392,22 +396,27 @@ def figures(mode, folder, vdd):
     return result
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m lonbit.readback decoder|checkerboard|onehot|cells", file=sys.stderr)
-        return 2
+def print_figures(prog, measure):
+    """Run measure(folder, vdd) on signoff's run folder and print its figures."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("readback: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{prog}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        values = figures(argv[1], folder, supply_voltage())
+        values = measure(folder, supply_voltage())
     except WaveformError as error:
-        print(f"readback: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m lonbit.readback decoder|checkerboard|onehot|cells", file=sys.stderr)
+        return 2
+    return print_figures("readback", lambda folder, vdd: figures(argv[1], folder, vdd))
 
 
 if __name__ == "__main__":
