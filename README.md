@@ -80,8 +80,8 @@ the schematic (pending item `column-layout`).
 
 Every figure below comes from the `.ci/run` of commit 94e3f4c on a clean
 clone (`signoff run signoff/lonbit.toml`, and `make size-check` for the two
-model lines); the run of commit 2107b6f, whose circuits and benches are the
-same, printed the same figures. The previous column gives the figure of the landed macro
+model lines); the runs of commits 2107b6f and 1d69d9a, whose circuits and
+benches are the same, printed the same figures. The previous column gives the figure of the landed macro
 (commit f1beec6, the same runs). Margins are those of the named state q = 0,
 and the margin goals take the lowest mean over every corner and supply less
 four times the largest sigma.
@@ -233,51 +233,51 @@ does (`.ci/run`). `make size` repeats the sizing run of the margin model, and
 
 ## 7. Run time
 
-The `.ci/run` of commit 94e3f4c on a clean clone took 2,729 s (45.5 minutes)
-of wall time on 8 cores and ended in SIGNOFF OPEN with only the items of
-`signoff/pending` open; the run of commit 2107b6f, the same circuits and
-benches, took 2,872 s (47.9 minutes). `lonbit.runcost` sampled every ngspice
-process from /proc once a second while sign-off ran; its table, from the run
-of 94e3f4c:
+The last `.ci/run` on a clean clone, of commit 1d69d9a, took 2,846 s (47.4
+minutes) of wall time on 8 cores and ended in SIGNOFF OPEN with only the
+items of `signoff/pending` open. The runs of 94e3f4c and 2107b6f, the same
+circuits and benches, took 2,729 s (45.5 minutes) and 2,872 s (47.9
+minutes). `lonbit.runcost` sampled every ngspice process from /proc once a
+second while sign-off ran; its table, from the run of 1d69d9a:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 167.9 | 2.77 |
-| macro_cells | 5 | 18.9 | 2.75 |
-| macro_onehot | 1 | 8.7 | 2.29 |
-| sense_offset | 150 | 5.3 | 0.05 |
+| macro_cosim | 16 | 177.3 | 2.77 |
+| macro_cells | 5 | 19.6 | 2.75 |
+| macro_onehot | 1 | 8.6 | 2.29 |
+| sense_offset | 150 | 5.7 | 0.05 |
+| cell_margins | 226 | 1.5 | 0.03 |
+| column_readback | 5 | 1.3 | 0.34 |
 | column_readback (fault) | 5 | 1.2 | 0.34 |
-| cell_margins | 209 | 1.2 | 0.03 |
-| column_readback | 5 | 1.2 | 0.34 |
 | standby | 1 | 1.1 | 2.75 |
 | row_decoder | 5 | 0.3 | 0.24 |
-| margin_model | 6 | 0.0 | 0.02 |
-| all | 403 | 205.9 | |
+| margin_model | 11 | 0.1 | 0.03 |
+| all | 425 | 216.8 | |
 
 A process that ends between two samples is not seen: cell_margins made 300
-runs and the sampler saw 209, so its CPU time here is low by the unseen
-runs, each under a second. The same table from the run of 2107b6f gave 222.9
-CPU minutes in all, 183.3 of them for macro_cosim, from the same decks on a
-machine that other work was not loading; CPU times moved by 8 %
-between such runs. Before sign-off, `make test` took 1.4 CPU minutes and
-`make size-check` 7.2 (timed again with GNU time on the clone of 2107b6f),
-so the whole run took about 215 CPU minutes.
+runs and the sampler saw 226 (209 in the run of 94e3f4c), so its CPU time
+here is low by the unseen runs, each under a second. The same table gave
+205.9 CPU minutes in all in the run of 94e3f4c and 222.9 in that of 2107b6f,
+from the same decks with no other work on the machine, so CPU times moved by
+8 % between runs. Before sign-off, `make test` took 1.4 CPU minutes and
+`make size-check` 7.2 (timed with GNU time on the clone of 2107b6f), so the
+whole run took about 225 CPU minutes.
 
 Against the plan (architecture, section 6.1):
 
 | target | plan | this run | status |
 |---|---|---|---|
-| wall time on 8 cores | 45 min | 45.5 min (47.9 min in the run of 2107b6f) | missed by 0.5 min |
+| wall time on 8 cores | 45 min | 47.4 min (45.5 and 47.9 min in the runs of 94e3f4c and 2107b6f) | missed by 2.4 min (0.5 to 2.9 over the three runs) |
 | memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.77 GiB = 16.6 GiB (17.9 GB), a bound from the per-run peaks, not a sampled sum | met |
-| CPU time | aim 190 min | about 215 min | missed by about 25 min |
+| CPU time | aim 190 min | about 225 min (215 to 232 over the three runs) | missed by about 35 min |
 
 The 16 macro_cosim runs of checkerboard_typical and checkerboard_corners
-take 168 of the CPU minutes: each simulates the 325 ns checkerboard with
+take 177 of the CPU minutes: each simulates the 325 ns checkerboard with
 the kit-cell sequencer at the 50 ps step limit that design notes section
 1.2 keeps. The wall time is lengthened by macro_onehot, whose row comes last
 in signoff's order, so it starts after the other macro runs and runs alone
-for about seven minutes. On 2 cores the same CPU time needs at least 108
-minutes with both cores busy throughout, which leaves 12 minutes of the 120
+for about seven minutes. On 2 cores the same CPU time needs at least 113
+minutes with both cores busy throughout, which leaves 7 minutes of the 120
 allowed for the parts of the run that keep one core idle, such as the
 macro_onehot run at the end; a 2-core machine was not tried. The previous
 run (commit f1beec6) took 72 minutes and 370 CPU minutes.
