@@ -314,3 +314,80 @@ In the clean-clone CI run of commit 2107b6f every cell_margins run printed
 that line (for example ff, 1.62 V, sample 1: q at 0.252 V, qb at 1.620 V),
 and the sweep's steps converge with ngspice's gmin stepping, with no
 transient fallback in the logs.
+
+6. Layout
+=========
+
+The column is drawn by ``layout/column.py`` from one file for each block
+(``layout/bitcell.py``, ``layout/periphery.py``, ``layout/sense_amp.py``),
+each drawn to the frame of ``layout/rules.py`` and checked alone with
+``signoff run --only drc,lvs,pex`` on a scratch configuration before the
+column was put together. The failures below were met on the way.
+
+6.1 One substrate tap across the nwell stripe
+---------------------------------------------
+
+The array's tap rows first held one substrate tap, on one side of the
+bitcells' central nwell stripe. Magic's latch-up rule (LU.2) does not count a
+tap on the far side of an nwell, so the nfets on the other side failed it.
+Each tap row now holds a substrate tap on each side of the stripe, each tied
+to its own vss track by li, and a met2 line across the row joins the two vss
+tracks.
+
+6.2 A bitcell alone fails DRC and LVS
+-------------------------------------
+
+The cell's nwell and implants stop at its top and bottom edges, where the
+mirrored neighbour or a tap row continues them, and the cell holds no tap,
+so the cell alone fails both checks. It is checked instead as a mirrored
+pair between two tap rows, and as the 16-cell array, against scratch
+subcircuits of two and sixteen bitcells; both pass.
+
+6.3 Probes of the flat extraction
+---------------------------------
+
+signoff writes the extracted column flat, so the schematic's net
+``xcell15/q`` is ``xcell15_q``. signoff rewrote the probes of each deck
+itself, but not the ``.ic`` lines of the stimulus files that the decks
+include, and ngspice stopped on ``.ic syntax error``; the post scripts then
+looked for columns such as ``v(xcolumn.xsense.enable)`` that the rewritten
+``wrdata`` lines no longer wrote. The stimulus generator, the decks and the
+post scripts now name the inner nets in the flat form, so the macro benches
+no longer run with ``--schematic``.
+
+6.4 The column's own row judged on the schematic
+------------------------------------------------
+
+``signoff/column.toml`` first reported its row column_readback_errors as met
+on the schematic and failed it, because the bench loads wl14 and wl15 with
+30 instances of ``bitcell``, a cell with no layout of its own. The loads are
+now the bench's own subcircuit ``load_cell`` with the devices of
+``cells/bitcell.sp``, which a test keeps equal, and the row is judged on the
+extracted column.
+
+6.5 Energy per access on the extracted column
+---------------------------------------------
+
+With the first drawing, macro_cells at tt on the extracted column gave
+6.58 pJ per access against the 6 pJ row (5.69 pJ on the schematic). The
+extraction holds 100.7 fF of wiring in each column; the sense amplifier's
+inner nets took about 23 fF of it (enable 7.07 fF, set_n 3.49 fF, reset_n
+3.41 fF), and a scratch copy of that run with the decoder and replica column
+on a supply of their own gave, per access, columns 3.67 pJ (2.7 pJ on a
+write, 4.6 pJ on a read, of which about 3.5 pJ in the sense amplifiers'
+firing and reset), decoder and replica 0.64 pJ and sequencer 2.26 pJ. Each
+step below was first tried on a hand-edited copy of the extracted netlist in
+a scratch deck at tt:
+
+- the local two-inverter sae buffer of each sense amplifier removed, its
+  tail and precharge gates on the sae line, and a two-inverter driver
+  (``cells/sense_driver.sp``) at the column 0 end of that line: 6.31 pJ,
+  with the sense enable 0.2 ns earlier at column 0;
+- the sense amplifier's output inverters, SR latch and dout pfet made
+  smaller: 6.21 pJ;
+- the precharge's local pre_n inverter pair removed, its three pfets on the
+  pre_n line: 5.78 pJ.
+
+The three changes were then made in the schematics and the drawing, and the
+sense amplifier was drawn again more compactly (enable 3.32 fF, set_n
+2.77 fF, reset_n 2.81 fF in its own extraction).

@@ -32,7 +32,7 @@ ACCESSES = (
 BITLINE = "v(bl)"
 BITLINE_COMPLEMENT = "v(blb)"
 OUTPUT = "v(dout)"
-SENSE_ENABLE = "v(xcolumn.xsense.enable)"
+SENSE_ENABLE = "v(sae)"
 NODES = (BITLINE, BITLINE_COMPLEMENT, OUTPUT, SENSE_ENABLE)
 
 

@@ -63,6 +63,10 @@ BITLINE_WIRE_F = 8e-15      # about 70 um of metal 1 along the column
 
 CONTROL_NETS = ("pre_n", "wd_en", "sae")
 
+# where each control line starts: sae from its driver in the core, the
+# others from the sequencer's own output buffers
+CONTROL_START = {"pre_n": "pre_n", "wd_en": "wd_en", "sae": "sae_line"}
+
 
 def wrap(words, width=78, indent="+ "):
     """SPICE lines no longer than width, continued with '+'."""
@@ -143,6 +147,9 @@ def core_netlist(column_drawn=False, replica_drawn=False):
     out += wrap(["Xdecoder", "a0", "a1", "a2", "a3", "wl_en", "close", "wl_en_n"] + wordlines
                 + ["vdd", "vdd", "vss", "row_decoder"])
 
+    out += ["", "* sense enable driver at the column 0 end of the sae line"]
+    out.append("Xsense_driver sae sae_line vdd vss sense_driver")
+
     out += ["", "* replica column, read wordline close"]
     out += wrap(["Xreplica", "wl_en_n", "wd_en", "pre_n", "close", "rbl", "rblb", "rwl", "vdd", "vss",
                  "replica_column"])
@@ -172,9 +179,10 @@ def core_netlist(column_drawn=False, replica_drawn=False):
         out += segments(f"wl{word}", f"wl{word}", [wordline_node(word, b) for b in range(BITS)],
                         WORDLINE_WIRE, with_capacitance=not column_drawn)
 
-    out += ["", "* control nets from the sequencer at the column 0 side"]
+    out += ["", "* control nets from the column 0 side"]
     for net in CONTROL_NETS:
-        out += segments(net, net, [control_node(net, b) for b in range(BITS)], CONTROL_WIRE)
+        out += segments(net, CONTROL_START[net], [control_node(net, b) for b in range(BITS)], CONTROL_WIRE,
+                        with_capacitance=not column_drawn)
 
     out += ["", "* data lines, each from the column 0 side to its column"]
     for net in ("din", "dout"):
@@ -190,7 +198,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="lonbit.netlist")
     parser.add_argument("target", nargs="?", default="cells/sram_core.sp")
     parser.add_argument("--column-drawn", action="store_true",
-                        help="leave out the bitline loads and the wordline capacitance over each column")
+                        help="leave out the bitline loads and the wordline and control capacitance over each column")
     parser.add_argument("--replica-drawn", action="store_true",
                         help="leave out the replica bitline and replica wordline loads")
     args = parser.parse_args(argv[1:])

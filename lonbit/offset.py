@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "sense_offset.sp"
-CELL = ROOT / "cells" / "sense_amp.sp"
+CELLS = (ROOT / "cells" / "sense_amp.sp", ROOT / "cells" / "sense_driver.sp")
 
 # ngspice start-up, as signoff writes it for its own runs
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
@@ -27,7 +27,7 @@ class OffsetRunError(RuntimeError):
 
 
 def deck(corner="tt", vdd=1.8, temp=27.0, bench=None):
-    """The bench with the kit's models, the corner and the sense_amp cell, as signoff supplies them."""
+    """The bench with the kit's models, the corner and its cells, as signoff supplies them."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise OffsetRunError("PDK_ROOT is not set, so the kit's models cannot be found")
@@ -38,8 +38,7 @@ def deck(corner="tt", vdd=1.8, temp=27.0, bench=None):
         f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
         f".param vdd={vdd}",
         f".temp {temp}",
-        f".include {CELL}",
-    ]
+    ] + [f".include {cell}" for cell in CELLS]
     return "\n".join(header) + "\n" + body
 
 

@@ -17,10 +17,12 @@ BITS = stimulus.BITS
 HIGH = 0.8
 LOW = 0.2
 
-# nodes inside each column
-SENSE_ENABLE_NODE = "xcore.xcolumn{bit}.xsense.enable"
-SET_NODE = "xcore.xcolumn{bit}.xsense.set_n"
-RESET_NODE = "xcore.xcolumn{bit}.xsense.reset_n"
+# sense enable where the sae line meets each column (it drives the latch's
+# tail directly), and nodes inside each column, which is simulated from its
+# flat extraction, where x1/n of the schematic is the net x1_n
+SENSE_ENABLE_NODE = "xcore.sae_c{bit}"
+SET_NODE = "xcore.xcolumn{bit}.xsense_set_n"
+RESET_NODE = "xcore.xcolumn{bit}.xsense_reset_n"
 
 # far end of each wordline, over column 15
 FAR_COLUMN = 15

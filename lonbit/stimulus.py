@@ -23,9 +23,10 @@ RESET_RELEASE = 3.75e-9
 EDGE = 100e-12
 SAMPLE_BEFORE_NEXT = 0.5e-9
 
-# output latch of each sense amplifier, dout follows latch_true
-LATCH_TRUE = "xsense.q"
-LATCH_COMPLEMENT = "xsense.q_n"
+# output latch of each sense amplifier, dout follows latch_true; the column is
+# simulated from its flat extraction, where x1/n of the schematic is x1_n
+LATCH_TRUE = "xsense_q"
+LATCH_COMPLEMENT = "xsense_q_n"
 
 
 @dataclass(frozen=True)
@@ -204,8 +205,8 @@ def stimulus_text(pattern):
         for bit in range(BITS):
             value = (initial[word] >> bit) & 1
             high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-            out.append(f".ic v(xcore.xcolumn{bit}.xcell{word}.q)={high} "
-                       f"v(xcore.xcolumn{bit}.xcell{word}.qb)={low}")
+            out.append(f".ic v(xcore.xcolumn{bit}.xcell{word}_q)={high} "
+                       f"v(xcore.xcolumn{bit}.xcell{word}_qb)={low}")
 
     first = initial_dout(accesses)
     for bit in range(BITS):

@@ -36,9 +36,11 @@ Vss      vss        0  0
 * such a driver read back right at ss and fs.
 *
 * A read opens wl15 for wl_pulse from e0 in place of the macro's e0 to e1,
-* which swings a bitline almost to ground. The 0.17 ns source pulse gives
-* splits of 0.56 V at tt and 0.13 V at ss. A 0.3 ns pulse split 1.2 V at
-* tt, and at 0.14 ns the buffered wordline was a runt at ss that split 32 mV.
+* which swings a bitline almost to ground. On the extracted column the
+* 0.17 ns source pulse gives splits of 0.61 V at tt and 0.11 V at ss (0.56 V
+* and 0.13 V on the schematic). On the schematic a 0.3 ns pulse split 1.2 V
+* at tt, and at 0.14 ns the buffered wordline was a runt at ss that split
+* 32 mV.
 
 Vpre_n   s_pre_n   0  PWL(
 + 0n 0  2.45n 0  2.55n {vdd}  7.45n {vdd}  7.55n 0
@@ -108,43 +110,54 @@ Xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 * ----------------------------------------------------------------------------
 * The column puts two access gates on each wordline. Cells of the other 15
 * columns supply the remaining 30 on wl14 and wl15, their bitlines held
-* precharged.
+* precharged. They are the bench's own subcircuit with the devices of
+* cells/bitcell.sp (tests/test_column_readback.py keeps the two equal), so
+* that the drawn column is the only listed cell in the bench.
 
-Xload14_1   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_2   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_3   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_4   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_5   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_6   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_7   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_8   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_9   vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_10  vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_11  vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_12  vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_13  vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_14  vdd_bench vdd_bench wl14 vdd_bench vss bitcell
-Xload14_15  vdd_bench vdd_bench wl14 vdd_bench vss bitcell
+.subckt load_cell bl blb wl vdd vss
+Xaccess_q   bl   wl  q    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xaccess_qb  blb  wl  qb   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdown_q     q    qb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.50 ps=1.50
+Xdown_qb    qb   q   vss  vss  sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.50 ps=1.50
+Xup_q       q    qb  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xup_qb      qb   q   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends load_cell
 
-Xload15_1   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_2   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_3   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_4   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_5   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_6   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_7   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_8   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_9   vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_10  vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_11  vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_12  vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_13  vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_14  vdd_bench vdd_bench wl15 vdd_bench vss bitcell
-Xload15_15  vdd_bench vdd_bench wl15 vdd_bench vss bitcell
+Xload14_1   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_2   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_3   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_4   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_5   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_6   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_7   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_8   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_9   vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_10  vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_11  vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_12  vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_13  vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_14  vdd_bench vdd_bench wl14 vdd_bench vss load_cell
+Xload14_15  vdd_bench vdd_bench wl14 vdd_bench vss load_cell
 
-* wire loads of the core, wire_scale moves them for the crossings
-Cbl      bl     vss  {8f*wire_scale}
-Cblb     blb    vss  {8f*wire_scale}
+Xload15_1   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_2   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_3   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_4   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_5   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_6   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_7   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_8   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_9   vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_10  vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_11  vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_12  vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_13  vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_14  vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+Xload15_15  vdd_bench vdd_bench wl15 vdd_bench vss load_cell
+
+* wire loads of the core outside this column, wire_scale moves them for the
+* crossings; the column's own bitline and wire capacitance is in its
+* extracted netlist
 Cwl0     wl0    vss  {8f*wire_scale}
 Cwl1     wl1    vss  {8f*wire_scale}
 Cwl2     wl2    vss  {8f*wire_scale}
@@ -176,23 +189,23 @@ Cdout    dout   vss  10f
 * cell and every read must move dout. Words 0 to 13 hold 1, so their
 * leakage works against the first read.
 
-.ic v(xcolumn.xcell15.q)={vdd}  v(xcolumn.xcell15.qb)=0
-.ic v(xcolumn.xcell14.q)=0      v(xcolumn.xcell14.qb)={vdd}
-.ic v(xcolumn.xsense.q)={vdd}  v(xcolumn.xsense.q_n)=0  v(dout)={vdd}
-.ic v(xcolumn.xcell0.q)={vdd}   v(xcolumn.xcell0.qb)=0
-.ic v(xcolumn.xcell1.q)={vdd}   v(xcolumn.xcell1.qb)=0
-.ic v(xcolumn.xcell2.q)={vdd}   v(xcolumn.xcell2.qb)=0
-.ic v(xcolumn.xcell3.q)={vdd}   v(xcolumn.xcell3.qb)=0
-.ic v(xcolumn.xcell4.q)={vdd}   v(xcolumn.xcell4.qb)=0
-.ic v(xcolumn.xcell5.q)={vdd}   v(xcolumn.xcell5.qb)=0
-.ic v(xcolumn.xcell6.q)={vdd}   v(xcolumn.xcell6.qb)=0
-.ic v(xcolumn.xcell7.q)={vdd}   v(xcolumn.xcell7.qb)=0
-.ic v(xcolumn.xcell8.q)={vdd}   v(xcolumn.xcell8.qb)=0
-.ic v(xcolumn.xcell9.q)={vdd}   v(xcolumn.xcell9.qb)=0
-.ic v(xcolumn.xcell10.q)={vdd}  v(xcolumn.xcell10.qb)=0
-.ic v(xcolumn.xcell11.q)={vdd}  v(xcolumn.xcell11.qb)=0
-.ic v(xcolumn.xcell12.q)={vdd}  v(xcolumn.xcell12.qb)=0
-.ic v(xcolumn.xcell13.q)={vdd}  v(xcolumn.xcell13.qb)=0
+.ic v(xcolumn.xcell15_q)={vdd}  v(xcolumn.xcell15_qb)=0
+.ic v(xcolumn.xcell14_q)=0      v(xcolumn.xcell14_qb)={vdd}
+.ic v(xcolumn.xsense_q)={vdd}  v(xcolumn.xsense_q_n)=0  v(dout)={vdd}
+.ic v(xcolumn.xcell0_q)={vdd}   v(xcolumn.xcell0_qb)=0
+.ic v(xcolumn.xcell1_q)={vdd}   v(xcolumn.xcell1_qb)=0
+.ic v(xcolumn.xcell2_q)={vdd}   v(xcolumn.xcell2_qb)=0
+.ic v(xcolumn.xcell3_q)={vdd}   v(xcolumn.xcell3_qb)=0
+.ic v(xcolumn.xcell4_q)={vdd}   v(xcolumn.xcell4_qb)=0
+.ic v(xcolumn.xcell5_q)={vdd}   v(xcolumn.xcell5_qb)=0
+.ic v(xcolumn.xcell6_q)={vdd}   v(xcolumn.xcell6_qb)=0
+.ic v(xcolumn.xcell7_q)={vdd}   v(xcolumn.xcell7_qb)=0
+.ic v(xcolumn.xcell8_q)={vdd}   v(xcolumn.xcell8_qb)=0
+.ic v(xcolumn.xcell9_q)={vdd}   v(xcolumn.xcell9_qb)=0
+.ic v(xcolumn.xcell10_q)={vdd}  v(xcolumn.xcell10_qb)=0
+.ic v(xcolumn.xcell11_q)={vdd}  v(xcolumn.xcell11_qb)=0
+.ic v(xcolumn.xcell12_q)={vdd}  v(xcolumn.xcell12_qb)=0
+.ic v(xcolumn.xcell13_q)={vdd}  v(xcolumn.xcell13_qb)=0
 .ic v(xload14_1.q)=0       v(xload14_1.qb)={vdd}
 .ic v(xload14_2.q)=0       v(xload14_2.qb)={vdd}
 .ic v(xload14_3.q)=0       v(xload14_3.qb)={vdd}
@@ -232,11 +245,11 @@ Cdout    dout   vss  10f
 * 551.4 mV at 20 ps.
 
 .control
-save v(bl) v(blb) v(dout) v(xcolumn.xsense.enable)
+save v(bl) v(blb) v(dout) v(sae)
 tran 10p 62.5n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata column.txt v(bl) v(blb) v(dout) v(xcolumn.xsense.enable)
+wrdata column.txt v(bl) v(blb) v(dout) v(sae)
 .endc
 
 .end

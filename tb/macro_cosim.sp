@@ -39,20 +39,20 @@ save v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore
 save v(xcore.bl14) v(xcore.bl15) v(xcore.blb0) v(xcore.blb1) v(xcore.blb2) v(xcore.blb3)
 save v(xcore.blb4) v(xcore.blb5) v(xcore.blb6) v(xcore.blb7) v(xcore.blb8) v(xcore.blb9)
 save v(xcore.blb10) v(xcore.blb11) v(xcore.blb12) v(xcore.blb13) v(xcore.blb14) v(xcore.blb15)
-save v(xcore.xcolumn0.xsense.enable) v(xcore.xcolumn1.xsense.enable) v(xcore.xcolumn2.xsense.enable) v(xcore.xcolumn3.xsense.enable) v(xcore.xcolumn4.xsense.enable) v(xcore.xcolumn5.xsense.enable)
-save v(xcore.xcolumn6.xsense.enable) v(xcore.xcolumn7.xsense.enable) v(xcore.xcolumn8.xsense.enable) v(xcore.xcolumn9.xsense.enable) v(xcore.xcolumn10.xsense.enable) v(xcore.xcolumn11.xsense.enable)
-save v(xcore.xcolumn12.xsense.enable) v(xcore.xcolumn13.xsense.enable) v(xcore.xcolumn14.xsense.enable) v(xcore.xcolumn15.xsense.enable) v(xcore.xcolumn0.xsense.set_n) v(xcore.xcolumn1.xsense.set_n)
-save v(xcore.xcolumn2.xsense.set_n) v(xcore.xcolumn3.xsense.set_n) v(xcore.xcolumn4.xsense.set_n) v(xcore.xcolumn5.xsense.set_n) v(xcore.xcolumn6.xsense.set_n) v(xcore.xcolumn7.xsense.set_n)
-save v(xcore.xcolumn8.xsense.set_n) v(xcore.xcolumn9.xsense.set_n) v(xcore.xcolumn10.xsense.set_n) v(xcore.xcolumn11.xsense.set_n) v(xcore.xcolumn12.xsense.set_n) v(xcore.xcolumn13.xsense.set_n)
-save v(xcore.xcolumn14.xsense.set_n) v(xcore.xcolumn15.xsense.set_n) v(xcore.xcolumn0.xsense.reset_n) v(xcore.xcolumn1.xsense.reset_n) v(xcore.xcolumn2.xsense.reset_n) v(xcore.xcolumn3.xsense.reset_n)
-save v(xcore.xcolumn4.xsense.reset_n) v(xcore.xcolumn5.xsense.reset_n) v(xcore.xcolumn6.xsense.reset_n) v(xcore.xcolumn7.xsense.reset_n) v(xcore.xcolumn8.xsense.reset_n) v(xcore.xcolumn9.xsense.reset_n)
-save v(xcore.xcolumn10.xsense.reset_n) v(xcore.xcolumn11.xsense.reset_n) v(xcore.xcolumn12.xsense.reset_n) v(xcore.xcolumn13.xsense.reset_n) v(xcore.xcolumn14.xsense.reset_n) v(xcore.xcolumn15.xsense.reset_n)
+save v(xcore.sae_c0) v(xcore.sae_c1) v(xcore.sae_c2) v(xcore.sae_c3) v(xcore.sae_c4) v(xcore.sae_c5)
+save v(xcore.sae_c6) v(xcore.sae_c7) v(xcore.sae_c8) v(xcore.sae_c9) v(xcore.sae_c10) v(xcore.sae_c11)
+save v(xcore.sae_c12) v(xcore.sae_c13) v(xcore.sae_c14) v(xcore.sae_c15) v(xcore.xcolumn0.xsense_set_n) v(xcore.xcolumn1.xsense_set_n)
+save v(xcore.xcolumn2.xsense_set_n) v(xcore.xcolumn3.xsense_set_n) v(xcore.xcolumn4.xsense_set_n) v(xcore.xcolumn5.xsense_set_n) v(xcore.xcolumn6.xsense_set_n) v(xcore.xcolumn7.xsense_set_n)
+save v(xcore.xcolumn8.xsense_set_n) v(xcore.xcolumn9.xsense_set_n) v(xcore.xcolumn10.xsense_set_n) v(xcore.xcolumn11.xsense_set_n) v(xcore.xcolumn12.xsense_set_n) v(xcore.xcolumn13.xsense_set_n)
+save v(xcore.xcolumn14.xsense_set_n) v(xcore.xcolumn15.xsense_set_n) v(xcore.xcolumn0.xsense_reset_n) v(xcore.xcolumn1.xsense_reset_n) v(xcore.xcolumn2.xsense_reset_n) v(xcore.xcolumn3.xsense_reset_n)
+save v(xcore.xcolumn4.xsense_reset_n) v(xcore.xcolumn5.xsense_reset_n) v(xcore.xcolumn6.xsense_reset_n) v(xcore.xcolumn7.xsense_reset_n) v(xcore.xcolumn8.xsense_reset_n) v(xcore.xcolumn9.xsense_reset_n)
+save v(xcore.xcolumn10.xsense_reset_n) v(xcore.xcolumn11.xsense_reset_n) v(xcore.xcolumn12.xsense_reset_n) v(xcore.xcolumn13.xsense_reset_n) v(xcore.xcolumn14.xsense_reset_n) v(xcore.xcolumn15.xsense_reset_n)
 save v(clk) v(wl_en) v(sae) v(aq0) v(aq1) v(aq2)
 save v(aq3)
 tran 10p 325n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata macro.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7) v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore.bl13) v(xcore.bl14) v(xcore.bl15) v(xcore.blb0) v(xcore.blb1) v(xcore.blb2) v(xcore.blb3) v(xcore.blb4) v(xcore.blb5) v(xcore.blb6) v(xcore.blb7) v(xcore.blb8) v(xcore.blb9) v(xcore.blb10) v(xcore.blb11) v(xcore.blb12) v(xcore.blb13) v(xcore.blb14) v(xcore.blb15) v(xcore.xcolumn0.xsense.enable) v(xcore.xcolumn1.xsense.enable) v(xcore.xcolumn2.xsense.enable) v(xcore.xcolumn3.xsense.enable) v(xcore.xcolumn4.xsense.enable) v(xcore.xcolumn5.xsense.enable) v(xcore.xcolumn6.xsense.enable) v(xcore.xcolumn7.xsense.enable) v(xcore.xcolumn8.xsense.enable) v(xcore.xcolumn9.xsense.enable) v(xcore.xcolumn10.xsense.enable) v(xcore.xcolumn11.xsense.enable) v(xcore.xcolumn12.xsense.enable) v(xcore.xcolumn13.xsense.enable) v(xcore.xcolumn14.xsense.enable) v(xcore.xcolumn15.xsense.enable) v(xcore.xcolumn0.xsense.set_n) v(xcore.xcolumn1.xsense.set_n) v(xcore.xcolumn2.xsense.set_n) v(xcore.xcolumn3.xsense.set_n) v(xcore.xcolumn4.xsense.set_n) v(xcore.xcolumn5.xsense.set_n) v(xcore.xcolumn6.xsense.set_n) v(xcore.xcolumn7.xsense.set_n) v(xcore.xcolumn8.xsense.set_n) v(xcore.xcolumn9.xsense.set_n) v(xcore.xcolumn10.xsense.set_n) v(xcore.xcolumn11.xsense.set_n) v(xcore.xcolumn12.xsense.set_n) v(xcore.xcolumn13.xsense.set_n) v(xcore.xcolumn14.xsense.set_n) v(xcore.xcolumn15.xsense.set_n) v(xcore.xcolumn0.xsense.reset_n) v(xcore.xcolumn1.xsense.reset_n) v(xcore.xcolumn2.xsense.reset_n) v(xcore.xcolumn3.xsense.reset_n) v(xcore.xcolumn4.xsense.reset_n) v(xcore.xcolumn5.xsense.reset_n) v(xcore.xcolumn6.xsense.reset_n) v(xcore.xcolumn7.xsense.reset_n) v(xcore.xcolumn8.xsense.reset_n) v(xcore.xcolumn9.xsense.reset_n) v(xcore.xcolumn10.xsense.reset_n) v(xcore.xcolumn11.xsense.reset_n) v(xcore.xcolumn12.xsense.reset_n) v(xcore.xcolumn13.xsense.reset_n) v(xcore.xcolumn14.xsense.reset_n) v(xcore.xcolumn15.xsense.reset_n) v(clk) v(wl_en) v(sae) v(aq0) v(aq1) v(aq2) v(aq3)
+wrdata macro.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7) v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore.bl13) v(xcore.bl14) v(xcore.bl15) v(xcore.blb0) v(xcore.blb1) v(xcore.blb2) v(xcore.blb3) v(xcore.blb4) v(xcore.blb5) v(xcore.blb6) v(xcore.blb7) v(xcore.blb8) v(xcore.blb9) v(xcore.blb10) v(xcore.blb11) v(xcore.blb12) v(xcore.blb13) v(xcore.blb14) v(xcore.blb15) v(xcore.sae_c0) v(xcore.sae_c1) v(xcore.sae_c2) v(xcore.sae_c3) v(xcore.sae_c4) v(xcore.sae_c5) v(xcore.sae_c6) v(xcore.sae_c7) v(xcore.sae_c8) v(xcore.sae_c9) v(xcore.sae_c10) v(xcore.sae_c11) v(xcore.sae_c12) v(xcore.sae_c13) v(xcore.sae_c14) v(xcore.sae_c15) v(xcore.xcolumn0.xsense_set_n) v(xcore.xcolumn1.xsense_set_n) v(xcore.xcolumn2.xsense_set_n) v(xcore.xcolumn3.xsense_set_n) v(xcore.xcolumn4.xsense_set_n) v(xcore.xcolumn5.xsense_set_n) v(xcore.xcolumn6.xsense_set_n) v(xcore.xcolumn7.xsense_set_n) v(xcore.xcolumn8.xsense_set_n) v(xcore.xcolumn9.xsense_set_n) v(xcore.xcolumn10.xsense_set_n) v(xcore.xcolumn11.xsense_set_n) v(xcore.xcolumn12.xsense_set_n) v(xcore.xcolumn13.xsense_set_n) v(xcore.xcolumn14.xsense_set_n) v(xcore.xcolumn15.xsense_set_n) v(xcore.xcolumn0.xsense_reset_n) v(xcore.xcolumn1.xsense_reset_n) v(xcore.xcolumn2.xsense_reset_n) v(xcore.xcolumn3.xsense_reset_n) v(xcore.xcolumn4.xsense_reset_n) v(xcore.xcolumn5.xsense_reset_n) v(xcore.xcolumn6.xsense_reset_n) v(xcore.xcolumn7.xsense_reset_n) v(xcore.xcolumn8.xsense_reset_n) v(xcore.xcolumn9.xsense_reset_n) v(xcore.xcolumn10.xsense_reset_n) v(xcore.xcolumn11.xsense_reset_n) v(xcore.xcolumn12.xsense_reset_n) v(xcore.xcolumn13.xsense_reset_n) v(xcore.xcolumn14.xsense_reset_n) v(xcore.xcolumn15.xsense_reset_n) v(clk) v(wl_en) v(sae) v(aq0) v(aq1) v(aq2) v(aq3)
 .endc
 
 .end

@@ -93,3 +93,23 @@ def test_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert column_readback.main(["column_readback"]) == 1
+
+# ----------------------------------------------------------------------------
+# Bench loads
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def devices(text, subckt):
+    """Instance lines of one subcircuit, without their trailing comments."""
+    body = text.split(f".subckt {subckt} ", 1)[1].split(f".ends {subckt}", 1)[0]
+    return [line.split("$")[0].split() for line in body.splitlines()[1:]
+            if line.startswith("X")]
+
+
+def test_load_cells_equal_the_bitcell():
+    bench = devices((ROOT / "tb" / "column_readback.sp").read_text(), "load_cell")
+    cell = devices((ROOT / "cells" / "bitcell.sp").read_text(), "bitcell")
+    assert len(cell) == 6
+    assert bench == cell

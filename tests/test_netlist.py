@@ -119,10 +119,16 @@ def test_data_lines_reach_their_own_column():
     assert column9[-5:] == ["din9_c9", "dout9_c9", "vdd", "vss", "column"]
 
 
+def test_sense_driver_starts_the_sae_line():
+    text = netlist.core_netlist()
+    driver = re.search(r"^Xsense_driver .*$", text, re.M).group(0).split()
+    assert driver == ["Xsense_driver", "sae", "sae_line", "vdd", "vss", "sense_driver"]
+
+
 def test_control_nets_end_at_column_15():
     text = netlist.core_netlist()
-    for net in ("sae", "pre_n", "wd_en"):
-        ohms, hops = path_resistance(text, net, f"{net}_c15")
+    for net, start in (("sae", "sae_line"), ("pre_n", "pre_n"), ("wd_en", "wd_en")):
+        ohms, hops = path_resistance(text, start, f"{net}_c15")
         assert hops == 16
         assert ohms == pytest.approx(16 * 0.62667, rel=1e-4)
 
@@ -136,10 +142,12 @@ def test_drawn_column_drops_only_its_own_loads():
     drawn_text = netlist.core_netlist(column_drawn=True)
     drawn = node_capacitance(drawn_text)
     assert "bl4" in schematic and "bl4" not in drawn and "blb4" not in drawn
-    assert not any(n.startswith("wl") for n in drawn)
+    assert not any(n.startswith(("wl", "sae", "pre_n", "wd_en")) for n in drawn)
     ohms, hops = path_resistance(drawn_text, "wl15", "wl15_c15")
     assert hops == 16
-    for node in ("sae_c15", "pre_n_c3", "wd_en_c8", "din5_c5", "dout12_c0", "rbl", "rwl"):
+    ohms, hops = path_resistance(drawn_text, "sae_line", "sae_c15")
+    assert hops == 16
+    for node in ("din5_c5", "dout12_c0", "rbl", "rwl"):
         assert drawn[node] == pytest.approx(schematic[node])
 
 
@@ -152,7 +160,7 @@ def test_drawn_replica_drops_its_loads():
 
 
 def test_committed_core_matches_the_generator():
-    assert (ROOT / "cells" / "sram_core.sp").read_text() == netlist.core_netlist()
+    assert (ROOT / "cells" / "sram_core.sp").read_text() == netlist.core_netlist(column_drawn=True)
 
 # ----------------------------------------------------------------------------
 # Replica row

@@ -64,4 +64,4 @@ def test_committed_stimulus_is_current(pattern):
 
 
 def test_committed_core_is_current():
-    assert (ROOT / "cells" / "sram_core.sp").read_text() == netlist.core_netlist()
+    assert (ROOT / "cells" / "sram_core.sp").read_text() == netlist.core_netlist(column_drawn=True)

@@ -69,7 +69,7 @@ def waves(splits=(0.3, 0.2), reads=READS, dout=None, enable_reads=(2, 5), stop=S
         "v(blb)": bitline_points(falls["v(blb)"]),
         "v(dout)": steps(VDD, [(e0_time(index) + DOUT_DELAY, VDD * level)
                                for (index, _), level in zip(reads, dout)]),
-        "v(xcolumn.xsense.enable)": steps(0.0, enable),
+        "v(sae)": steps(0.0, enable),
     }
     times = sorted({time for points in nodes.values() for time, _ in points if time <= stop})
     columns = {"time": np.array(times)}
