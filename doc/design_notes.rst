@@ -389,5 +389,56 @@ a scratch deck at tt:
   pre_n line: 5.78 pJ.
 
 The three changes were then made in the schematics and the drawing, and the
-sense amplifier was drawn again more compactly (enable 3.32 fF, set_n
-2.77 fF, reset_n 2.81 fF in its own extraction).
+sense amplifier was drawn again more compactly: 17.85 um tall in place of
+28.07 um, and in the column's extraction sae 2.53 fF (the line and what was
+the enable net), set_n 2.14 fF, reset_n 2.11 fF, din 3.89 fF, 83.3 fF of
+wiring in the whole column. macro_cells at tt on that extraction gives
+5.46 pJ per access (signoff sim of commit 70362e3's sources), under the
+6 pJ row and 0.06 pJ over the 5.4 pJ aim; the sequencer takes 2.22 pJ of it.
+The write driver's local enable inverters (en_b and en, 1.9 fF and 1.0 fF of
+wiring each) are the next such lever; they were not changed.
+
+6.6 Sense offset measured behind an edge the macro does not make
+----------------------------------------------------------------
+
+Once the local sae buffer was gone, sense_offset at tt, 30 samples, gave an
+offset sigma of 25.4 mV (16.0 mV with the buffer), and 26.9 mV at ff. Two
+scratch copies of the bench at tt split the change: the smaller output stage
+alone left 15.7 mV, and the buffer's removal alone gave 25.4 mV. The bench
+fed sae through 1 kOhm from an 80 ps ramp, so the tail and the latch's
+precharge gates now switched with that ramp, where before they switched with
+the buffer's own edge, which that bench did not measure; a 310 ps ramp gave
+20.8 mV. In the macro the sae line rises in
+about 250 ps (10 to 90 %) at every column at tt, and the old buffered enable
+rose in about 127 ps there (macro_cells scratch runs), so neither ramp was
+the macro's edge. The bench now drives sae through ``cells/sense_driver.sp``
+loaded by 135 fF for the other fifteen columns, and gives 14.2 mV at tt and
+16.4 mV at ff (30 samples each, scratch runs before CI).
+
+6.7 Unequal wiring inside the sense amplifier
+---------------------------------------------
+
+In the column's extraction drain_bl holds 1.661 fF and drain_blb 1.621 fF
+(2.4 %), set_n 2.138 fF and reset_n 2.106 fF (1.5 %), where the sense
+amplifier's own extraction gives 0.10 % and 0.34 %. The column's din track
+(metal 3) runs over the bl half of the sense amplifier alone. A dummy metal 3
+strip over the blb half was considered and not drawn, because it would add
+load to drain_blb and reset_n; a 0.04 fF difference on nodes of about 5 fF
+was not simulated for its offset, which sense_offset takes from the
+schematic. The vdd track narrows to 0.14 um under the sense amplifier's
+centre sae line, a local change to the frame of ``layout/rules.py``.
+
+6.8 The planted write fault missed on the drawn column
+------------------------------------------------------
+
+The first clean-clone CI run with the drawn column (commit 70362e3) failed
+its faults check: ``tests/faults/weak_write_pulldown.patch`` lengthened the
+write driver's pull-down input devices in ``cells/write_driver.sp`` alone,
+while every bench that lists the column simulates the extraction of the
+unchanged drawing, so column_readback still read right. The drawing script
+now names that gate length (``L_DATA_N`` in ``layout/periphery.py``), and
+the patch sets it to 15 um in the schematic and in the drawing alike, as a
+designer who mistyped the size in both would, with ``make layout`` as the
+fault's build. On a patched copy, column_readback on the extracted column
+read 1 bit wrong at tt and 2 at ss. Two scratch runs had shown that a
+tenth of that (1.5 um, and 0.6 um) still reads right at tt, ss and fs.

@@ -18,7 +18,9 @@ Those reviews ran DC solves of the cell at every process and temperature, a
 decoder run at ff, one clean-clone CI run, macro_cells at tt with two
 solvers, margin_model at three other cell geometries, and scratch decks of
 16 cells on one wordline with a gate-delay read pulse at the five corners.
-Their cases are R11 to R21 in section 2.
+Their cases are R11 to R21 in section 2. Case R22 was found while the
+column was drawn, by scratch runs of sense_offset (design notes, section
+6.6).
 
 1. Faults and coverage
 ======================
@@ -109,9 +111,17 @@ stands in ``signoff/pending``.
    * - R9
      - Rows meant for the extracted column pass on the schematic.
      - serious
-     - The project's own pending row ``column-layout`` names the rows judged
-       on the schematic until the column is drawn.
-     - Not built yet (pending ``column-layout``).
+     - The column is drawn (``layout/column.py``) and its ``[[cell]]`` entry
+       in ``signoff/lonbit.toml`` names ``build/gds/column.gds``, so every
+       macro bench simulates Magic's extraction of it; ``signoff/column.toml``
+       holds DRC, LVS and extraction. The pending row ``column-layout`` is
+       gone.
+     - Covered. A ``signoff sim`` of macro_cells at tt with
+       ``build/gds/column.gds`` moved away left access_time, bitline_split
+       and energy_per_access unmeasured ("there is no file
+       build/gds/column.gds"), which fails those rows; the planted
+       ``tests/faults/short_access_gate.patch`` fails LVS in
+       ``signoff/column.toml``.
    * - R10
      - The run list came to about 400 CPU minutes.
      - serious
@@ -138,7 +148,8 @@ stands in ``signoff/pending``.
 2. Faults found in the landed macro
 ===================================
 
-The table below gives the cases of the two later reviews in the same form.
+The table below gives the cases of the two later reviews, and R22, in the
+same form.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +251,14 @@ The table below gives the cases of the two later reviews in the same form.
      - moderate
      - The schematic work and the drawn column are separate steps.
      - None.
+   * - R22
+     - sense_offset fed sae through 1 kOhm from an 80 ps ramp, an edge that
+       the macro does not make, and the offset sigma moved from 16.0 mV to
+       25.4 mV at tt with the edge alone once the sense amplifier took sae
+       without a local buffer.
+     - serious
+     - The bench drives sae through the macro's own sense enable driver
+       (``cells/sense_driver.sp``) loaded by the other fifteen columns
+       (design notes, section 6.6).
+     - sense_offset at every corner, 30 samples; the goal
+       split_over_offset_sigma.

@@ -243,6 +243,11 @@ def draw_precharge(lib):
 # ----------------------------------------------------------------------------
 # write driver
 # ----------------------------------------------------------------------------
+# gate length of the write driver's pull-down input devices (bl_ni, blb_ni
+# in cells/write_driver.sp)
+L_DATA_N = 0.15
+
+
 def draw_write_driver(lib):
     """From the bottom: din inverter; the two pfet stacks (vdd, en_b, data,
     bitline) and the two nfet stacks (bitline, data, en, vss), each bitline's
@@ -263,8 +268,8 @@ def draw_write_driver(lib):
     yg = pc[1] + 0.27           # link contacts: 0.235 from the pfets (licon.9)
     nc0 = yg + 0.085 + 0.235
     ybn = nc0 + 0.145           # nfet columns: bitline contact row
-    yni = ybn + 0.215           # data gates
-    yne = yni + 0.075 + 0.21 + 0.135   # en gates, pad 0.21 clear of the data poly
+    yni = ybn + 0.14 + L_DATA_N / 2     # data gates
+    yne = yni + L_DATA_N / 2 + 0.21 + 0.135   # en gates, pad 0.21 clear of the data poly
     yvs = yne + 0.085 + 0.17 + 0.085 + 0.02   # vss contact row, li 0.19 clear
     nc = (nc0, yvs + 0.145)
     yt = nc[1] + 0.27 + 0.15    # substrate tap T
@@ -339,8 +344,8 @@ def draw_write_driver(lib):
     mcon(cell, 1.10, ype)                                         # en_b
     rect(cell, "poly", 0.22, ypi - 0.075, 1.675, ypi + 0.075)     # din_b
     rect(cell, "poly", 2.325, ypi - 0.075, 3.78, ypi + 0.075)     # din
-    rect(cell, "poly", 1.525, ypi - 0.075, 1.675, yni + 0.075)    # link, bl side
-    rect(cell, "poly", 2.325, ypi - 0.075, 2.475, yni + 0.075)    # link, blb side
+    rect(cell, "poly", 1.525, ypi - 0.075, 1.675, yni + L_DATA_N / 2)    # link, bl side
+    rect(cell, "poly", 2.325, ypi - 0.075, 2.475, yni + L_DATA_N / 2)    # link, blb side
     for x in (1.6, 2.4):
         polycon(cell, x, yg)
         mcon(cell, x, yg)
@@ -352,8 +357,8 @@ def draw_write_driver(lib):
         diffcon_row(cell, yvs, x0, x1)
     track_mcon(cell, "bl", ybn)
     track_mcon(cell, "blb", ybn)
-    rect(cell, "poly", 0.12, yni - 0.075, 1.675, yni + 0.075)     # din_b
-    rect(cell, "poly", 2.325, yni - 0.075, 3.88, yni + 0.075)     # din
+    rect(cell, "poly", 0.12, yni - L_DATA_N / 2, 1.675, yni + L_DATA_N / 2)     # din_b
+    rect(cell, "poly", 2.325, yni - L_DATA_N / 2, 3.88, yni + L_DATA_N / 2)     # din
     rect(cell, "poly", 0.12, yne - 0.075, 3.88, yne + 0.075)      # en
     polycon(cell, 2.23, yne)
     rect(cell, "li", 2.23, yne - H, 2.745, yne + H)

@@ -14,12 +14,19 @@ A replica column of the array's own cells closes the read wordline once a few
 hundred millivolts have developed on the bitlines.
 
 The circuits are hand-written SPICE on the kit's devices, one block to a file
-under `cells/`, with the reason for each size beside the device. `sram_core.sp`
-is typed out by `lonbit/netlist.py` from its regular pattern, with the
-estimated wire loads as one pi segment of R and C for each column pitch. The
-macro holds no kit resistor or capacitor: every wire load is an estimate from
-the metal values of Magic's sky130A tech file, so the corners' res and cap
-settings leave it alone, and the crossings scale it instead (section 4).
+under `cells/`, with the reason for each size beside the device. One column
+(sixteen cells, precharge, write driver and sense amplifier) is drawn by a
+gdstk script, `layout/column.py`, checked by Magic, netgen and the kit's
+KLayout deck in `signoff/column.toml`, and every macro bench simulates
+Magic's capacitance extraction of it in all sixteen columns (section 8).
+`sram_core.sp` is typed out by `lonbit/netlist.py` from its regular pattern,
+with the wires that run across the columns (wordlines, sae, pre_n, wd_en,
+din and dout) as one pi segment for each column pitch: the resistance of
+every segment, and the capacitance of the segments that lie outside the
+drawn column, are estimates from the metal values of Magic's sky130A tech
+file. The macro holds no kit resistor or capacitor, so the corners' res and
+cap settings leave those estimates alone, and the crossings scale them
+instead (section 4).
 
 ## 1. Block diagram
 
@@ -30,9 +37,9 @@ settings leave it alone, and the crossings scale it instead (section 4).
  | sequencer (rtl/lonbit_sequencer.sv)    |   Yosys-mapped sky130_fd_sc_hd cells,
  | launch flops, clock-gated registers    |   or Icarus through d_cosim
  +--+--------+-----------+---------------+
-    | addr_q | wl_en     | pre_n, wd_en, sae, din_q[15:0]
+    | addr_q | wl_en     | pre_n, wd_en, sae --> sense_driver, din_q[15:0]
  +--v--------v--+     +--v-------------------------------------------+
- | row_decoder  | wl  | 16 x column                                  |
+ | row_decoder  | wl  | 16 x column (drawn, extracted)               |
  | NAND predec. |---->|   16 x bitcell (6T, logic rules)              |
  | NOR select   | 0-15|   precharge   (PMOS precharge and equalizer)  |
  | 2-inv driver |     |   write_driver (tri-state inverters)          |
@@ -46,7 +53,11 @@ settings leave it alone, and the crossings scale it instead (section 4).
  +---------------------------+
 ```
 
-The decoder's last stage draws from a supply header. On a read the replica
+The precharge pfets take their gates from the pre_n line, and the sense
+amplifiers' tails and latch precharge from the sae line, which
+`cells/sense_driver.sp` drives at the column 0 end; no column holds a local
+buffer of either (design notes, section 6.5). The decoder's last stage draws
+from a supply header. On a read the replica
 row opens with the selected wordline, its bitline falls about ten times as
 fast as a read bitline (an estimate from the loads), and the detector raises `close`, which cuts the
 header and pulls every row's wordline down. wd_en holds the replica row off on
@@ -211,8 +222,9 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and `ivlng` | every simulation, the sequencer co-simulated through d_cosim in macro_onehot |
 | Icarus Verilog 13 | the sequencer's smoke test and its d_cosim image |
 | Yosys | maps the sequencer to sky130_fd_sc_hd cells for the transistor benches |
-| Python 3.11 | the margin model and the bench measurements (numpy, scipy and pytest, pinned in `pyproject.toml`) |
-| sky130A under `$PDK_ROOT` | device models and standard cells |
+| Python 3.11 | the margin model, the bench measurements and the layout script (numpy, scipy, gdstk and pytest, pinned in `pyproject.toml`) |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn column, run by `signoff`; KLayout's Python module (`$PYTHON_EXE`) renders `doc/column_layout.png` |
+| sky130A under `$PDK_ROOT` | device models, standard cells and the DRC, LVS and extraction decks |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
@@ -226,8 +238,10 @@ make checkerboard     # checkerboard written and read at typical, on transistors
 make test             # builds everything, then runs the pytest suite
 ```
 
-`make signoff` runs the whole sign-off on each configuration in `signoff/`, as CI
-does (`.ci/run`). `make size` repeats the sizing run of the margin model, and
+`make signoff` runs the whole sign-off on each configuration in `signoff/`
+(`lonbit.toml` and `column.toml`), as CI does (`.ci/run`). `make layout`
+writes `build/gds/column.gds`, and `make layout-png` renders the picture of
+section 8 from it. `make size` repeats the sizing run of the margin model, and
 `make size-check` fails unless it returns the sizes committed in
 `cells/bitcell.sp`. `make crossings -j 6` runs the crossings of section 4.
 
@@ -282,15 +296,50 @@ allowed for the parts of the run that keep one core idle, such as the
 macro_onehot run at the end; a 2-core machine was not tried. The previous
 run (commit f1beec6) took 72 minutes and 370 CPU minutes.
 
-## 8. Layout of the repository
+## 8. Drawn column
+
+![The drawn column, precharge at the left, sense amplifier at the right](doc/column_layout.png)
+
+`layout/column.py` (gdstk 1.0.3) stacks four blocks, each drawn by a short
+script to the frame of `layout/rules.py`: 4.0 um wide, bitlines and supplies
+on metal 1 tracks at fixed x, the nets that cross the sixteen columns on
+metal 2 lines across the full width, din and dout on metal 3, and keep-out
+distances at the top and bottom edges so that any two blocks abut. It draws
+only this column; the picture above is rendered from the GDS by
+`layout/render.py` through KLayout's Python module, the column turned to lie
+across it.
+
+| block | file | height (um) | contents |
+|---|---|---|---|
+| sense amplifier | `layout/sense_amp.py` | 17.85 | input pair, latch and precharge pairs mirrored about the column's centre line, dummy poly at the row ends, bl and blb wired alike; output inverters, NAND SR latch, dout buffer |
+| write driver | `layout/periphery.py` | 10.55 | enable buffer, din inverter, the bl and blb stacks mirrored |
+| array | `layout/bitcell.py` | 31.35 | sixteen cells mirrored in pairs, sharing bitline and supply contacts, between three tap rows |
+| precharge | `layout/periphery.py` | 3.46 | two precharge pfets and the equalizer |
+
+The cell is 4.00 x 1.70 um (6.80 um^2), point-symmetric, with both pull-ups
+in a central nwell stripe and the cross-coupling in li. The column is 4.00 x
+63.21 um (252.84 um^2). Every nfet lies within 10 um of a substrate tap and
+every pfet within 10 um of a well tap (distances read from the drawing
+scripts' coordinates; Magic's latch-up rules, part of its full DRC, pass).
+signoff/column.toml checks it at the five corners of the
+locked limits: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match against `cells/column.sp` (145 extracted devices; wide
+devices are drawn as fingers, which LVS merges), capacitance extraction
+(83.3 fF of wiring in the column, 8.58 fF on bl and 8.48 fF on blb), and
+the row `column_readback_errors` on the extracted column, met at every
+corner. The planted fault `tests/faults/short_access_gate.patch`, the
+access gates drawn 0.15 um long, fails its LVS.
+
+## 9. Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the generated core netlist |
+| `layout/` | the gdstk script of the column: the frame and rule values, one file for each block, the column, and the PNG renderer |
 | `rtl/` | the sequencer, its clock gate and its co-simulation wrapper |
 | `tb/` | ngspice testbenches, and in `tb/include/` their harness and generated stimulus |
 | `lonbit/` | the margin model, the sizing run, the netlist generators and the bench measurements |
-| `mk/` | the Makefile's parts: model, RTL, core netlist and crossings |
+| `mk/` | the Makefile's parts: model, RTL, core netlist, layout and crossings |
 | `tests/` | pytest suite, the sequencer's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
+| `doc/` | design review table, design notes and the column's picture |
