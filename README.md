@@ -83,75 +83,103 @@ ignored until the rising edge four periods later.
 ## 3. Results
 
 The table gives each binding row of the specification with the figure that the
-named run printed. "Schematic" means the transistor netlists under `cells/`,
-simulated with junction areas and the estimated wire loads of
-`cells/sram_core.sp`. The column is not drawn yet, so no figure here comes from
-an extracted layout, and the rows meant for the extracted column are judged on
-the schematic (pending item `column-layout`).
+named run printed. "Extracted" means that all sixteen columns are Magic's
+capacitance extraction of the drawn column (`build/gds/column.gds`, section
+8), with the decoder, replica column, sense enable driver and kit-cell
+sequencer as transistor netlists and the wires across the columns as the
+estimates of `cells/sram_core.sp`. "Schematic" means the transistor
+netlists under `cells/`, simulated with junction areas; the cell margins and
+the sense amplifier's offset are measured on the schematic cell and sense
+amplifier, as the specification and the plan set.
 
-Every figure below comes from the `.ci/run` of commit 94e3f4c on a clean
-clone (`signoff run signoff/lonbit.toml`, and `make size-check` for the two
-model lines); the runs of commits 2107b6f and 1d69d9a, whose circuits and
-benches are the same, printed the same figures. The previous column gives the figure of the landed macro
-(commit f1beec6, the same runs). Margins are those of the named state q = 0,
-and the margin goals take the lowest mean over every corner and supply less
-four times the largest sigma.
+Every figure below comes from the `.ci/run` of commit 840eeb5 on a clean
+clone (`signoff run` on `signoff/lonbit.toml` and `signoff/column.toml`, and
+`make size-check` for the two model lines); the run of commit 70362e3, the
+same circuits and drawing, printed the same figures. The previous column
+gives the figure of commit 1d69d9a, where the column was not drawn and every
+row was judged on the schematic with estimated wire loads. Margins are those
+of the named state q = 0, and the margin goals take the lowest mean over
+every corner and supply less four times the largest sigma.
 
 | row | limit | result | previous | where | bench | source |
 |---|---|---|---|---|---|---|
-| checkerboard at typical, bits read wrong | 0 | 0 | 0 | tt | macro_cosim | schematic |
-| checkerboard with mismatch, bits read wrong | 0 | 0 in 15 runs | 0 in 15 runs | 5 corners, 3 samples each | macro_cosim | schematic |
-| address walk (1 << i to word i), bits read wrong | 0 | 0 | 0 | tt | macro_onehot | schematic |
-| read access time | 4.0 ns | 3.12 ns | 3.10 ns | ss | macro_cells | schematic |
-| read access time, stretch | 3.0 ns | 3.12 ns, missed by 0.12 ns | 3.10 ns, missed | ss | macro_cells | schematic |
-| read margin, mean - 4 sigma | 160 mV min | 378.3 mV (512.7 - 4 x 33.6) | 315.6 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
-| write margin, mean - 4 sigma | 200 mV min | 422.3 mV (558.5 - 4 x 34.1) | 225.4 mV | mean at fs 1.62 V, sigma at fs 1.98 V | cell_margins, 30 samples | schematic |
-| bitline split over offset sigma | 6 min | 22.9 (422.4 mV over 18.4 mV) | 69.4 | split at fs, sigma at ff | macro_cells, sense_offset | schematic |
-| standby leakage | 15 uA | 0.785 uA | 2.76 uA | ff, 1.98 V, 105 C | standby | schematic |
-| energy per access | 6 pJ | 5.69 pJ, sequencer 2.13 pJ (37.5 %) | 5.74 pJ | tt | macro_cells | schematic |
-| model read margin against transistors | 25 mV | 2.66 mV | 5.35 mV | ss | margin_model | model and schematic |
-| model read margin, mean - 5 sigma | 185 mV min | 368.4 mV | 323.4 mV | sf 1.62 V | `make size-check` | model |
-| model write margin, mean - 5 sigma | 225 mV min | 412.0 mV | 235.1 mV | fs 1.62 V | `make size-check` | model |
+| checkerboard at typical, bits read wrong | 0 | 0 | 0 | tt | macro_cosim | extracted |
+| checkerboard with mismatch, bits read wrong | 0 | 0 in 15 runs | 0 in 15 runs | 5 corners, 3 samples each | macro_cosim | extracted |
+| address walk (1 << i to word i), bits read wrong | 0 | 0 | 0 | tt | macro_onehot | extracted |
+| read access time | 4.0 ns | 3.15 ns | 3.12 ns (schematic) | ss | macro_cells | extracted |
+| read access time, stretch | 3.0 ns | 3.15 ns, missed by 0.15 ns | 3.12 ns, missed | ss | macro_cells | extracted |
+| read margin, mean - 4 sigma | 160 mV min | 378.3 mV (512.7 - 4 x 33.6) | 378.3 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
+| write margin, mean - 4 sigma | 200 mV min | 422.3 mV (558.5 - 4 x 34.1) | 422.3 mV | mean at fs 1.62 V, sigma at fs 1.98 V | cell_margins, 30 samples | schematic |
+| bitline split over offset sigma | 6 min | 14.8 (241.9 mV over 16.4 mV) | 22.9 (schematic) | split at fs, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
+| standby leakage | 15 uA | 0.636 uA | 0.785 uA | ff, 1.98 V, 105 C | standby | extracted |
+| energy per access | 6 pJ | 5.46 pJ, sequencer 2.22 pJ (40.6 %) | 5.69 pJ (schematic) | tt | macro_cells | extracted |
+| model read margin against transistors | 25 mV | 2.66 mV | 2.66 mV | ss | margin_model | model and schematic |
+| model read margin, mean - 5 sigma | 185 mV min | 368.4 mV | 368.4 mV | sf 1.62 V | `make size-check` | model |
+| model write margin, mean - 5 sigma | 225 mV min | 412.0 mV | 412.0 mV | fs 1.62 V | `make size-check` | model |
 
 The project's own rows, in the same run: the decoder's highest unselected
-wordline is 54.8 mV at ss (row `decoder_unselected_peak`, at most 100 mV; 0.086
-mV at tt), and the one-column write-and-read bench reads word 15 right after
-writes of 0 and 1 at all five corners (row `column_readback_errors`), while the
-planted weak write pull-down reads it wrong. The 54.8 mV at ss is not a
-glitch: read from that run's waveforms, wordline 0 is still falling through
-55 mV at 3.5 ns, when the bench applies the next address, 1.2 ns after wl_en
-fell.
+wordline is 54.8 mV at ss (row `decoder_unselected_peak`, at most 100 mV),
+and the one-column write-and-read bench reads word 15 right after writes of
+0 and 1 at all five corners on the extracted column, in both configurations
+(row `column_readback_errors`), while the planted weak write pull-down reads
+it wrong. The 54.8 mV at ss is not a glitch: read from the waveforms of an
+earlier run with the same decoder, wordline 0 is still falling through 55 mV
+at 3.5 ns, when the bench applies the next address, 1.2 ns after wl_en fell.
 
-The cell is now access 0.42/0.30 um, pull-down 0.46/0.15 um and pull-up
-0.42/0.30 um, an area proxy of 2.150 um^2, 14.3 % over the landed cell's
-1.882 um^2, chosen by `make size` as the cell of largest smaller slack
-(183.4 mV) against the model's budgets within 15 % of the landed area. Its
-read current is 67.1 uA at ss (model). The aims for this revision were read
-and write margins of at least 200 mV and 250 mV mean - 4 sigma, a split over
-offset sigma of at least 10, standby leakage under 2.76 uA and 5.4 pJ per
-access at tt: all are met except the energy, which misses its aim by
-0.29 pJ (design notes, section 4.5).
+The aim for the drawn column was 5.4 pJ per access at tt with the extracted
+column; 5.46 pJ misses it by 0.06 pJ and meets the 6 pJ row. The first
+drawing gave 6.58 pJ, over the row; design notes section 6.5 gives the three
+changes that brought it down (the sense amplifiers and the precharge take
+sae and pre_n without local buffers, and a smaller output stage) and their
+scratch figures.
+
+### Extracted against schematic
+
+The schematic figures are those of the CI run of commit 1d69d9a (wire loads
+estimated, sense amplifiers and precharge with their local buffers). The
+first drawing is the same circuit as 1d69d9a, extracted, from `signoff sim`
+runs of macro_cells at tt and ss only. The present figures are extracted,
+from the CI run of 840eeb5, after the changes of design notes section 6.5.
+
+| figure | schematic (1d69d9a) | first drawing, extracted | extracted (840eeb5) |
+|---|---|---|---|
+| access time at ss | 3.12 ns | 3.59 ns | 3.15 ns |
+| smallest split at tt | 511.4 mV | 268.1 mV | 293.0 mV |
+| smallest split at ss | 584.4 mV | 255.7 mV | 258.2 mV |
+| smallest split at ff | 550.4 mV | not run | 378.1 mV |
+| smallest split at sf | 536.0 mV | not run | 323.9 mV |
+| smallest split at fs | 422.4 mV | not run | 241.9 mV |
+| energy per access at tt | 5.69 pJ | 6.58 pJ | 5.46 pJ |
+| CPU time of one macro_cells run | 3.9 min | not measured | 3.8 min |
+| CPU time of one macro_cosim run | 11.1 min | not measured | 12.8 min |
+| peak memory of one macro run | 2.77 GiB | not measured | 2.71 GiB |
+
+The extracted wordline carries 1.33 fF of wiring in each column, against
+0.31 fF in the schematic's estimate, and opens for 0.19 ns at tt against
+0.23 ns, and the smallest split is lower at every corner; at fs it still
+stands at 14.8 times the largest offset sigma.
 
 ### Read path at each corner
 
-From the five macro_cells runs of the same CI (nominal devices, schematic).
-e0 to wordline and e1 to sense enable are taken at column 15, the far end of
-the wordline and of sae. The wordline's open time is that of its far end. The
-split is the smallest from sense enable to the StrongARM's decision.
+From the five macro_cells runs of the same CI (nominal devices, extracted
+column). e0 to wordline and e1 to sense enable are taken at column 15, the
+far end of the wordline and of sae. The wordline's open time is that of its
+far end. The split is the smallest from sense enable to the StrongARM's
+decision.
 
 | corner | access time (ns) | e0 to wordline (ns) | wordline open (ns) | e1 to sense enable (ns) | sense enable to output (ns) | smallest split (mV) | energy per access (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.40 | 1.06 | 0.23 | 0.74 | 0.40 | 511.4 | 5.69 |
-| ss | 3.12 | 1.63 | 0.38 | 1.22 | 0.60 | 584.4 | 4.37 |
-| ff | 2.18 | 0.85 | 0.19 | 0.59 | 0.31 | 550.4 | 7.69 |
-| sf | 2.64 | 1.26 | 0.30 | 0.87 | 0.48 | 536.0 | 4.63 |
-| fs | 2.62 | 1.33 | 0.35 | 0.86 | 0.49 | 422.4 | 4.77 |
+| tt | 2.44 | 1.10 | 0.19 | 0.62 | 0.55 | 293.0 | 5.46 |
+| ss | 3.15 | 1.70 | 0.29 | 0.99 | 0.87 | 258.2 | 4.32 |
+| ff | 2.16 | 0.87 | 0.16 | 0.49 | 0.40 | 378.1 | 7.26 |
+| sf | 2.69 | 1.32 | 0.25 | 0.74 | 0.67 | 323.9 | 4.45 |
+| fs | 2.69 | 1.37 | 0.29 | 0.75 | 0.69 | 241.9 | 4.61 |
 
-The energy row is set at typical alone; the ff figure is at 1.98 V. The sense
-path, e1 to sense enable at column 15, is 1.22 ns of the 3.12 ns at ss and
-is the lever on the 3.0 ns stretch row, which gates nothing. The sense
-amplifier's offset sigma over 30 samples, the larger of its two common modes,
-is 16.0 mV (tt), 13.5 mV (ss), 18.4 mV (ff), 15.8 mV (sf) and 14.6 mV (fs).
+The energy row is set at typical alone; the ff figure is at 1.98 V. The
+sense amplifier's offset sigma over 30 samples, the larger of its two common
+modes, is 14.2 mV (tt), 12.4 mV (ss), 16.4 mV (ff), 14.2 mV (sf) and
+14.1 mV (fs), with sae driven through the macro's own sense enable driver
+and the other columns' load (design notes, section 6.6).
 
 ### Sequencer timing in the corner checkerboard
 
@@ -163,14 +191,19 @@ access patterns, so addr_q moves on different bits.
 
 | corner | wl_en, macro_cells | wl_en, macro_cosim | sae, macro_cells | sae, macro_cosim | addr_q, macro_cells | addr_q, macro_cosim | largest difference |
 |---|---|---|---|---|---|---|---|
-| tt | 0.553 | 0.553 to 0.570 | 0.610 | 0.592 to 0.615 | 0.424 | 0.424 to 0.440 | 19 ps |
-| ss | 0.890 | 0.888 to 0.917 | 0.996 | 0.972 to 1.007 | 0.702 | 0.740 to 0.746 | 44 ps (addr_q) |
-| ff | 0.461 | 0.455 to 0.459 | 0.505 | 0.489 to 0.491 | 0.322 | 0.331 to 0.342 | 20 ps |
-| sf | 0.658 | 0.660 to 0.680 | 0.732 | 0.719 to 0.734 | 0.527 | 0.529 to 0.534 | 22 ps |
-| fs | 0.689 | 0.691 to 0.706 | 0.694 | 0.672 to 0.688 | 0.516 | 0.510 to 0.518 | 22 ps |
+| tt | 0.553 | 0.540 to 0.574 | 0.477 | 0.474 to 0.489 | 0.424 | 0.424 to 0.444 | 21 ps (wl_en) |
+| ss | 0.890 | 0.828 to 0.922 | 0.780 | 0.766 to 0.788 | 0.702 | 0.731 to 0.750 | 62 ps (wl_en) |
+| ff | 0.461 | 0.433 to 0.469 | 0.373 | 0.373 to 0.378 | 0.322 | 0.321 to 0.345 | 28 ps (wl_en) |
+| sf | 0.658 | 0.636 to 0.693 | 0.562 | 0.553 to 0.564 | 0.527 | 0.530 to 0.535 | 34 ps (wl_en) |
+| fs | 0.689 | 0.652 to 0.724 | 0.578 | 0.560 to 0.592 | 0.516 | 0.511 to 0.550 | 36 ps (wl_en) |
 
-Every edge of the corner checkerboard lies within 50 ps of macro_cells at
-all five corners.
+From the CI run of 840eeb5. macro_cells runs nominal devices and macro_cosim
+samples mismatch in every device, the sequencer's kit cells included, so the
+ranges hold the sequencer's own mismatch; the 62 ps at ss is its second
+sample's wl_en, 0.828 ns against 0.890 ns. sae now drives only the sense
+enable driver's input, so it comes about 0.13 ns earlier at tt than in the
+run of 1d69d9a (0.610 ns). Every checkerboard run read all 256 bits right;
+its smallest split was 124.0 mV (ss, first sample).
 
 The sequencer's self-checking bench and its OpenROAD flow are not built yet,
 so their rows stand unmeasured in `signoff/pending`. Until then the Icarus
@@ -190,8 +223,9 @@ close acts only in the whole macro). The macro holds no kit resistor or
 capacitor, so the wire loads of column_readback and of the core netlist take
 a factor of 1.2 with ss devices and 0.8 with ff devices in place of the
 corners' res and cap settings. The figures below come from one `make
-crossings -j 6` on the sources of commit 2107b6f; the full table is written
-to `build/crossings/crossings.md`.
+crossings -j 6` on the sources of commit 2107b6f, before the column was
+drawn, so every figure in it is schematic; it was not run again on the
+extracted column. The full table is written to `build/crossings/crossings.md`.
 
 | point | wires | read margin (mV) | write margin (mV) | decoder delay (ns), unselected peak (mV) | column_readback errors, split (mV) | macro_cells errors, access (ns), split (mV), energy (pJ) |
 |---|---|---|---|---|---|---|
@@ -247,54 +281,55 @@ section 8 from it. `make size` repeats the sizing run of the margin model, and
 
 ## 7. Run time
 
-The last `.ci/run` on a clean clone, of commit 1d69d9a, took 2,846 s (47.4
-minutes) of wall time on 8 cores and ended in SIGNOFF OPEN with only the
-items of `signoff/pending` open. The runs of 94e3f4c and 2107b6f, the same
-circuits and benches, took 2,729 s (45.5 minutes) and 2,872 s (47.9
-minutes). `lonbit.runcost` sampled every ngspice process from /proc once a
-second while sign-off ran; its table, from the run of 1d69d9a:
+The last `.ci/run` on a clean clone, of commit 840eeb5, took 3,169 s (52.8
+minutes) of wall time on 8 cores and ended with `SIGNOFF PASS column` and
+`SIGNOFF OPEN lonbit`, only the items of `signoff/pending` open; the run of
+70362e3 took 3,075 s (51.3 minutes) and failed only its planted-fault check
+(design notes, section 6.8). `lonbit.runcost` sampled every ngspice process
+from /proc once a second while sign-off ran; its table, from the run of
+840eeb5:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 177.3 | 2.77 |
-| macro_cells | 5 | 19.6 | 2.75 |
-| macro_onehot | 1 | 8.6 | 2.29 |
-| sense_offset | 150 | 5.7 | 0.05 |
-| cell_margins | 226 | 1.5 | 0.03 |
-| column_readback | 5 | 1.3 | 0.34 |
-| column_readback (fault) | 5 | 1.2 | 0.34 |
-| standby | 1 | 1.1 | 2.75 |
+| macro_cosim | 16 | 204.4 | 2.71 |
+| macro_cells | 5 | 18.9 | 2.69 |
+| macro_onehot | 1 | 9.6 | 2.23 |
+| sense_offset | 150 | 5.6 | 0.05 |
+| column_readback | 10 | 2.3 | 0.33 |
+| cell_margins | 227 | 1.5 | 0.03 |
+| column_readback (fault) | 5 | 1.2 | 0.33 |
+| standby | 1 | 1.2 | 2.69 |
 | row_decoder | 5 | 0.3 | 0.24 |
-| margin_model | 11 | 0.1 | 0.03 |
-| all | 425 | 216.8 | |
+| margin_model | 9 | 0.0 | 0.03 |
+| all | 429 | 245.2 | |
 
-A process that ends between two samples is not seen: cell_margins made 300
-runs and the sampler saw 226 (209 in the run of 94e3f4c), so its CPU time
-here is low by the unseen runs, each under a second. The same table gave
-205.9 CPU minutes in all in the run of 94e3f4c and 222.9 in that of 2107b6f,
-from the same decks with no other work on the machine, so CPU times moved by
-8 % between runs. Before sign-off, `make test` took 1.4 CPU minutes and
-`make size-check` 7.2 (timed with GNU time on the clone of 2107b6f), so the
-whole run took about 225 CPU minutes.
+column_readback runs ten times, five in each configuration. A process that
+ends between two samples is not seen: cell_margins made 300 runs and the
+sampler saw 227, so its CPU time here is low by the unseen runs, each under
+a second. DRC, LVS and extraction of the column take seconds (signoff's
+report: 3 s, 1 s and 1 s). Before sign-off, `make test` took 1.4 CPU
+minutes and `make size-check` 7.2 in the run of 2107b6f (not timed again),
+so the whole run took about 254 CPU minutes.
 
 Against the plan (architecture, section 6.1):
 
 | target | plan | this run | status |
 |---|---|---|---|
-| wall time on 8 cores | 45 min | 47.4 min (45.5 and 47.9 min in the runs of 94e3f4c and 2107b6f) | missed by 2.4 min (0.5 to 2.9 over the three runs) |
-| memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.77 GiB = 16.6 GiB (17.9 GB), a bound from the per-run peaks, not a sampled sum | met |
-| CPU time | aim 190 min | about 225 min (215 to 232 over the three runs) | missed by about 35 min |
+| wall time on 8 cores | 45 min | 52.8 min (51.3 min in the run of 70362e3) | missed by 7.8 min |
+| memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.71 GiB = 16.3 GiB (17.5 GB), a bound from the per-run peaks, not a sampled sum | met |
+| CPU time | aim 190 min | about 254 min | missed by about 64 min |
 
-The 16 macro_cosim runs of checkerboard_typical and checkerboard_corners
-take 177 of the CPU minutes: each simulates the 325 ns checkerboard with
-the kit-cell sequencer at the 50 ps step limit that design notes section
-1.2 keeps. The wall time is lengthened by macro_onehot, whose row comes last
-in signoff's order, so it starts after the other macro runs and runs alone
-for about seven minutes. On 2 cores the same CPU time needs at least 113
-minutes with both cores busy throughout, which leaves 7 minutes of the 120
-allowed for the parts of the run that keep one core idle, such as the
-macro_onehot run at the end; a 2-core machine was not tried. The previous
-run (commit f1beec6) took 72 minutes and 370 CPU minutes.
+The 16 macro_cosim runs take 204 of the CPU minutes, 12.8 minutes each
+against 11.1 in the run of 1d69d9a: each of the sixteen extracted columns
+adds about 560 wiring capacitors to the deck. The wall time is lengthened
+by macro_onehot, whose row comes last in signoff's order, so it runs alone
+for about eight minutes at the end. On 2 cores the same CPU time needs at
+least 127 minutes with both cores busy, so by that bound CI on a 2-core
+machine misses the 120 minutes allowed to a run by at least 7 minutes; a
+2-core machine was not tried. The levers not yet taken are the
+100 ps step limit on macro_cosim (design notes, section 1.2) and fewer
+wiring capacitors in the simulated column (couplings below a threshold
+merged to ground), neither of which was tried.
 
 ## 8. Drawn column
 
