@@ -3,7 +3,8 @@
 * ============================================================================
 
 * The three pfets are on in standby (pre_n low), so none leaks across the
-* supply. vss is a port for the substrate taps of the drawn block.
+* supply. No device uses vss; it stays a port because the drawn block
+* carries the column's vss tracks.
 
 .subckt precharge bl blb pre_n vdd vss
 

@@ -24,13 +24,14 @@ Cbl      bl          0  30f
 Cblb     blb         0  30f
 
 * sae reaches the latch's tail and precharge gates from the macro's own
-* driver, loaded by the other fifteen columns (about 9 fF each of gate and
-* drawn wire), so the tail turns on with the macro's edge: the offset sigma
-* at tt was 25.4 mV behind an 80 ps ramp and 20.8 mV behind a 310 ps one.
+* driver, loaded by the other fifteen columns (about 7 fF each: 4.4 fF of
+* gate and 2.5 fF of extracted wire), so the tail turns on with the macro's
+* edge: the offset sigma at tt was 25.4 mV behind an 80 ps ramp and 20.8 mV
+* behind a 310 ps one.
 Vsae     sae_source  0  pwl(0 0 200p 0 280p {vdd} 3100p {vdd} 3180p 0)
 Rsae     sae_source  sae_in  1k
 Xdriver  sae_in      sae  vdd 0 sense_driver
-Cothers  sae         0  135f
+Cothers  sae         0  105f
 
 Xdut     bl blb sae dout vdd 0 sense_amp
 Cdout    dout        0  10f
