@@ -412,8 +412,10 @@ the buffer's own edge, which that bench did not measure; a 310 ps ramp gave
 about 250 ps (10 to 90 %) at every column at tt, and the old buffered enable
 rose in about 127 ps there (macro_cells scratch runs), so neither ramp was
 the macro's edge. The bench now drives sae through ``cells/sense_driver.sp``
-loaded by 135 fF for the other fifteen columns, and gives 14.2 mV at tt and
-16.4 mV at ff (30 samples each, scratch runs before CI).
+loaded by the other fifteen columns, 7 fF each (4.4 fF of gate and 2.5 fF of
+extracted wire): 14.4 mV at tt and 16.5 mV at ff, 30 samples each, in the
+clean-clone CI run of commit 7070fd2 (14.2 mV and 16.4 mV in scratch runs
+with 9 fF a column).
 
 6.7 Unequal wiring inside the sense amplifier
 ---------------------------------------------

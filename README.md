@@ -92,10 +92,11 @@ netlists under `cells/`, simulated with junction areas; the cell margins and
 the sense amplifier's offset are measured on the schematic cell and sense
 amplifier, as the specification and the plan set.
 
-Every figure below comes from the `.ci/run` of commit 840eeb5 on a clean
+Every figure below comes from the `.ci/run` of commit 7070fd2 on a clean
 clone (`signoff run` on `signoff/lonbit.toml` and `signoff/column.toml`, and
-`make size-check` for the two model lines); the run of commit 70362e3, the
-same circuits and drawing, printed the same figures. The previous column
+`make size-check` for the two model lines); the runs of commits 70362e3 and
+840eeb5, the same circuits and drawing, printed the same figures except the
+sense amplifier's offset, whose bench load 7070fd2 set from the extraction. The previous column
 gives the figure of commit 1d69d9a, where the column was not drawn and every
 row was judged on the schematic with estimated wire loads. Margins are those
 of the named state q = 0, and the margin goals take the lowest mean over
@@ -110,7 +111,7 @@ every corner and supply less four times the largest sigma.
 | read access time, stretch | 3.0 ns | 3.15 ns, missed by 0.15 ns | 3.12 ns, missed | ss | macro_cells | extracted |
 | read margin, mean - 4 sigma | 160 mV min | 378.3 mV (512.7 - 4 x 33.6) | 378.3 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
 | write margin, mean - 4 sigma | 200 mV min | 422.3 mV (558.5 - 4 x 34.1) | 422.3 mV | mean at fs 1.62 V, sigma at fs 1.98 V | cell_margins, 30 samples | schematic |
-| bitline split over offset sigma | 6 min | 14.8 (241.9 mV over 16.4 mV) | 22.9 (schematic) | split at fs, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
+| bitline split over offset sigma | 6 min | 14.7 (241.9 mV over 16.5 mV) | 22.9 (schematic) | split at fs, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
 | standby leakage | 15 uA | 0.636 uA | 0.785 uA | ff, 1.98 V, 105 C | standby | extracted |
 | energy per access | 6 pJ | 5.46 pJ, sequencer 2.22 pJ (40.6 %) | 5.69 pJ (schematic) | tt | macro_cells | extracted |
 | model read margin against transistors | 25 mV | 2.66 mV | 2.66 mV | ss | margin_model | model and schematic |
@@ -139,9 +140,9 @@ The schematic figures are those of the CI run of commit 1d69d9a (wire loads
 estimated, sense amplifiers and precharge with their local buffers). The
 first drawing is the same circuit as 1d69d9a, extracted, from `signoff sim`
 runs of macro_cells at tt and ss only. The present figures are extracted,
-from the CI run of 840eeb5, after the changes of design notes section 6.5.
+from the CI run of 7070fd2, after the changes of design notes section 6.5.
 
-| figure | schematic (1d69d9a) | first drawing, extracted | extracted (840eeb5) |
+| figure | schematic (1d69d9a) | first drawing, extracted | extracted (7070fd2) |
 |---|---|---|---|
 | access time at ss | 3.12 ns | 3.59 ns | 3.15 ns |
 | smallest split at tt | 511.4 mV | 268.1 mV | 293.0 mV |
@@ -150,14 +151,14 @@ from the CI run of 840eeb5, after the changes of design notes section 6.5.
 | smallest split at sf | 536.0 mV | not run | 323.9 mV |
 | smallest split at fs | 422.4 mV | not run | 241.9 mV |
 | energy per access at tt | 5.69 pJ | 6.58 pJ | 5.46 pJ |
-| CPU time of one macro_cells run | 3.9 min | not measured | 3.8 min |
-| CPU time of one macro_cosim run | 11.1 min | not measured | 12.8 min |
+| CPU time of one macro_cells run | 3.9 min | not measured | 3.9 min |
+| CPU time of one macro_cosim run | 11.1 min | not measured | 12.4 min |
 | peak memory of one macro run | 2.77 GiB | not measured | 2.71 GiB |
 
 The extracted wordline carries 1.33 fF of wiring in each column, against
 0.31 fF in the schematic's estimate, and opens for 0.19 ns at tt against
 0.23 ns, and the smallest split is lower at every corner; at fs it still
-stands at 14.8 times the largest offset sigma.
+stands at 14.7 times the largest offset sigma.
 
 ### Read path at each corner
 
@@ -177,8 +178,8 @@ decision.
 
 The energy row is set at typical alone; the ff figure is at 1.98 V. The
 sense amplifier's offset sigma over 30 samples, the larger of its two common
-modes, is 14.2 mV (tt), 12.4 mV (ss), 16.4 mV (ff), 14.2 mV (sf) and
-14.1 mV (fs), with sae driven through the macro's own sense enable driver
+modes, is 14.4 mV (tt), 12.6 mV (ss), 16.5 mV (ff), 14.5 mV (sf) and
+14.2 mV (fs), with sae driven through the macro's own sense enable driver
 and the other columns' load (design notes, section 6.6).
 
 ### Sequencer timing in the corner checkerboard
@@ -197,7 +198,7 @@ access patterns, so addr_q moves on different bits.
 | sf | 0.658 | 0.636 to 0.693 | 0.562 | 0.553 to 0.564 | 0.527 | 0.530 to 0.535 | 34 ps (wl_en) |
 | fs | 0.689 | 0.652 to 0.724 | 0.578 | 0.560 to 0.592 | 0.516 | 0.511 to 0.550 | 36 ps (wl_en) |
 
-From the CI run of 840eeb5. macro_cells runs nominal devices and macro_cosim
+From the CI run of 7070fd2. macro_cells runs nominal devices and macro_cosim
 samples mismatch in every device, the sequencer's kit cells included, so the
 ranges hold the sequencer's own mismatch; the 62 ps at ss is its second
 sample's wl_en, 0.828 ns against 0.890 ns. sae now drives only the sense
@@ -281,51 +282,51 @@ section 8 from it. `make size` repeats the sizing run of the margin model, and
 
 ## 7. Run time
 
-The last `.ci/run` on a clean clone, of commit 840eeb5, took 3,169 s (52.8
+The last `.ci/run` on a clean clone, of commit 7070fd2, took 3,187 s (53.1
 minutes) of wall time on 8 cores and ended with `SIGNOFF PASS column` and
 `SIGNOFF OPEN lonbit`, only the items of `signoff/pending` open; the run of
-70362e3 took 3,075 s (51.3 minutes) and failed only its planted-fault check
-(design notes, section 6.8). `lonbit.runcost` sampled every ngspice process
-from /proc once a second while sign-off ran; its table, from the run of
-840eeb5:
+840eeb5 took 3,169 s, and that of 70362e3 3,075 s and failed only its
+planted-fault check (design notes, section 6.8). `lonbit.runcost` sampled
+every ngspice process from /proc once a second while sign-off ran; its
+table, from the run of 7070fd2:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 204.4 | 2.71 |
-| macro_cells | 5 | 18.9 | 2.69 |
-| macro_onehot | 1 | 9.6 | 2.23 |
-| sense_offset | 150 | 5.6 | 0.05 |
-| column_readback | 10 | 2.3 | 0.33 |
-| cell_margins | 227 | 1.5 | 0.03 |
-| column_readback (fault) | 5 | 1.2 | 0.33 |
-| standby | 1 | 1.2 | 2.69 |
+| macro_cosim | 16 | 199.2 | 2.71 |
+| macro_cells | 5 | 19.3 | 2.69 |
+| macro_onehot | 1 | 10.6 | 2.24 |
+| sense_offset | 150 | 5.5 | 0.05 |
+| column_readback | 10 | 2.5 | 0.33 |
+| cell_margins | 250 | 1.9 | 0.03 |
+| column_readback (fault) | 5 | 1.4 | 0.33 |
+| standby | 1 | 1.3 | 2.69 |
 | row_decoder | 5 | 0.3 | 0.24 |
-| margin_model | 9 | 0.0 | 0.03 |
-| all | 429 | 245.2 | |
+| margin_model | 11 | 0.1 | 0.03 |
+| all | 454 | 242.2 | |
 
 column_readback runs ten times, five in each configuration. A process that
 ends between two samples is not seen: cell_margins made 300 runs and the
-sampler saw 227, so its CPU time here is low by the unseen runs, each under
+sampler saw 250, so its CPU time here is low by the unseen runs, each under
 a second. DRC, LVS and extraction of the column take seconds (signoff's
 report: 3 s, 1 s and 1 s). Before sign-off, `make test` took 1.4 CPU
 minutes and `make size-check` 7.2 in the run of 2107b6f (not timed again),
-so the whole run took about 254 CPU minutes.
+so the whole run took about 251 CPU minutes.
 
 Against the plan (architecture, section 6.1):
 
 | target | plan | this run | status |
 |---|---|---|---|
-| wall time on 8 cores | 45 min | 52.8 min (51.3 min in the run of 70362e3) | missed by 7.8 min |
+| wall time on 8 cores | 45 min | 53.1 min (52.8 and 51.3 min in the runs of 840eeb5 and 70362e3) | missed by 8.1 min |
 | memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.71 GiB = 16.3 GiB (17.5 GB), a bound from the per-run peaks, not a sampled sum | met |
-| CPU time | aim 190 min | about 254 min | missed by about 64 min |
+| CPU time | aim 190 min | about 251 min | missed by about 61 min |
 
-The 16 macro_cosim runs take 204 of the CPU minutes, 12.8 minutes each
+The 16 macro_cosim runs take 199 of the CPU minutes, 12.4 minutes each
 against 11.1 in the run of 1d69d9a: each of the sixteen extracted columns
 adds about 560 wiring capacitors to the deck. The wall time is lengthened
 by macro_onehot, whose row comes last in signoff's order, so it runs alone
-for about eight minutes at the end. On 2 cores the same CPU time needs at
-least 127 minutes with both cores busy, so by that bound CI on a 2-core
-machine misses the 120 minutes allowed to a run by at least 7 minutes; a
+for about ten minutes at the end. On 2 cores the same CPU time needs at
+least 126 minutes with both cores busy, so by that bound CI on a 2-core
+machine misses the 120 minutes allowed to a run by at least 6 minutes; a
 2-core machine was not tried. The levers not yet taken are the
 100 ps step limit on macro_cosim (design notes, section 1.2) and fewer
 wiring capacitors in the simulated column (couplings below a threshold
