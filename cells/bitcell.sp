@@ -1,7 +1,7 @@
 * ============================================================================
 * bitcell.sp   6T SRAM bitcell on logic-rule 1.8 V devices
 * ============================================================================
-* Sizes from `make size` (lonbit.sizing), the cell of largest smaller slack
+* Sizes from `make size` (lonbit.model.sizing), the cell of largest smaller slack
 * against model mean - 5 sigma at every corner and supply, among cells within
 * 15 % of the smallest passing area. That run printed:
 *   access     w=0.42 l=0.30

@@ -187,7 +187,7 @@ same form.
        C for each column pitch, from Magic's sky130A metal values. The
        generator keeps the loads inside the column apart.
      - macro_cells prints e0_to_wordline at the far end of the wordline and
-       e1_to_sense_enable in column 15. Tests of ``lonbit/netlist.py`` check
+       e1_to_sense_enable in column 15. Tests of ``lonbit/generate/netlist.py`` check
        one segment's R and C.
    * - R14
      - CI took 72 minutes and 370 CPU minutes, each macro run held 2.3 to
@@ -197,7 +197,7 @@ same form.
        short bench of one column (column_readback). The memory is traced to
        the kit's binned model cards (design notes, section 1.3).
      - The README's run-time table, from the cost of every simulator run that
-       ``lonbit.runcost`` sampled during one clean-clone CI run.
+       ``lonbit.bench.runcost`` sampled during one clean-clone CI run.
    * - R15
      - The lowest read margin of the nominal cell is at sf and 105 C, not at
        the locked sf and -40 C.

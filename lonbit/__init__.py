@@ -1,3 +1,3 @@
 # ============================================================================
-# lonbit   margin model and bench measurements of the SRAM macro
+# lonbit   margin model, benches and generators of the SRAM macro
 # ============================================================================

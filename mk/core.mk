@@ -5,7 +5,7 @@
 .PHONY: netlist stimulus
 
 netlist: venv
-	$(PYTHON) -m lonbit.netlist cells/sram_core.sp --column-drawn
+	$(PYTHON) -m lonbit.generate.netlist cells/sram_core.sp --column-drawn
 
 stimulus: venv
-	$(PYTHON) -m lonbit.stimulus tb/include
+	$(PYTHON) -m lonbit.generate.stimulus tb/include

@@ -61,5 +61,5 @@ crossings-force:
 # ----------------------------------------------------------------------------
 
 crossings: $(CROSSING_RUNS) | venv
-	$(PYTHON) -m lonbit.crossings $(CROSSINGS_DIR) --benches $(CROSSING_BENCHES) \
+	$(PYTHON) -m lonbit.bench.crossings $(CROSSINGS_DIR) --benches $(CROSSING_BENCHES) \
 		--points $(CROSSING_POINTS)

@@ -14,10 +14,10 @@ MODEL_JOBS ?= 2
 # ----------------------------------------------------------------------------
 
 size: venv
-	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs $(MODEL_JOBS)
+	$(MODEL_ENV) $(PYTHON) -m lonbit.model.sizing --out build/model --jobs $(MODEL_JOBS)
 
 size-check: venv
-	$(MODEL_ENV) $(PYTHON) -m lonbit.sizing --out build/model --jobs $(MODEL_JOBS) \
+	$(MODEL_ENV) $(PYTHON) -m lonbit.model.sizing --out build/model --jobs $(MODEL_JOBS) \
 		--check cells/bitcell.sp
 
 # ----------------------------------------------------------------------------
@@ -25,5 +25,5 @@ size-check: venv
 # ----------------------------------------------------------------------------
 
 state-correlation: venv
-	$(MODEL_ENV) $(PYTHON) -m lonbit.state_correlation --corner fs --vdd 1.62 \
+	$(MODEL_ENV) $(PYTHON) -m lonbit.model.state_correlation --corner fs --vdd 1.62 \
 		--samples 30 --jobs $(MODEL_JOBS) --out build/model/state_correlation

@@ -26,6 +26,6 @@ build/rtl/sequencer.json: $(SEQUENCER_RTL) rtl/synth.tcl
 	TMPDIR=/tmp SEQUENCER_LIBERTY=$(SEQUENCER_LIBERTY) SEQUENCER_JSON=$@ \
 		yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 
-build/rtl/sequencer_cells.sp: build/rtl/sequencer.json lonbit/netlist_cells.py | .venv/done
-	$(PYTHON) -m lonbit.netlist_cells $< $@ --top lonbit_sequencer --subckt sequencer_cells \
+build/rtl/sequencer_cells.sp: build/rtl/sequencer.json lonbit/generate/netlist_cells.py | .venv/done
+	$(PYTHON) -m lonbit.generate.netlist_cells $< $@ --top lonbit_sequencer --subckt sequencer_cells \
 		--kit-spice $(SEQUENCER_SPICE) --rename addr=a din=d addr_q=aq din_q=dq

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lonbit.alpha_power import SweepFormatError, alpha_power_current, fit_device, read_sweep
-from lonbit.devices import Geometry, write_table
+from lonbit.model.alpha_power import SweepFormatError, alpha_power_current, fit_device, read_sweep
+from lonbit.model.devices import Geometry, write_table
 
 CASES = Path(__file__).parent / "cases" / "model_sweeps"
 

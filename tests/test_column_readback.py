@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import column_readback
-from lonbit.readback import WaveformError
+from lonbit.bench import column_readback
+from lonbit.bench.readback import WaveformError
 
 CASES = Path(__file__).parent / "cases" / "column_readback"
 VDD = 1.8

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import crossings
+from lonbit.bench import crossings
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 SS_HOT = crossings.Point("ss", 105.0, 1.62)

@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lonbit.cell_model import (Cell, margin_budget, read_current, read_margin, read_voltage,
+from lonbit.model.cell_model import (Cell, margin_budget, read_current, read_margin, read_voltage,
                                trip_voltage, write_voltage)
-from lonbit.devices import CORNERS, corner_by_name, corner_supplies
-from lonbit.mismatch import vth_sigma
-from lonbit.sizing import worst_point
+from lonbit.model.devices import CORNERS, corner_by_name, corner_supplies
+from lonbit.model.mismatch import vth_sigma
+from lonbit.model.sizing import worst_point
 
 VDD = 1.8
 

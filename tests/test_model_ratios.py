@@ -11,10 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lonbit.cell_model import Cell, margin_budget
-from lonbit.devices import Geometry, read_cell_geometries
-from lonbit.mismatch import vth_sigma
-from lonbit.sizing import (READ_CURRENT_POINT, READ_CURRENT_TARGET, READ_TARGET, SIGMA_COUNT,
+from lonbit.model.cell_model import Cell, margin_budget
+from lonbit.model.devices import Geometry, read_cell_geometries
+from lonbit.model.mismatch import vth_sigma
+from lonbit.model.sizing import (READ_CURRENT_POINT, READ_CURRENT_TARGET, READ_TARGET, SIGMA_COUNT,
                            WRITE_TARGET, worst_point)
 
 ROOT = Path(__file__).parent.parent

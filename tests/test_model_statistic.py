@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lonbit.mismatch import (margin_sigma, margin_statistic, named_state_statistic,
+from lonbit.model.mismatch import (margin_sigma, margin_statistic, named_state_statistic,
                              smaller_side_moments, smaller_side_statistic)
 
 # Two sides of 266 mV mean and 30 mV sigma with correlation -0.6. The named

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import netlist
+from lonbit.generate import netlist
 
 ROOT = Path(__file__).parent.parent
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"

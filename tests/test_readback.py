@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lonbit import readback, stimulus
+from lonbit.bench import readback
+from lonbit.generate import stimulus
 
 CASES = Path(__file__).parent / "cases" / "readback"
 VDD = 1.8

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import runcost
+from lonbit.bench import runcost
 
 CASES = Path(__file__).parent / "cases" / "runcost"
 TICKS = os.sysconf("SC_CLK_TCK")
@@ -33,7 +33,7 @@ def test_process_known_answer(tmp_path):
 
 
 def test_other_processes_are_passed_over(tmp_path):
-    fake_process(tmp_path, 7, ["/usr/bin/python3", "-m", "lonbit.agreement"], tmp_path, 5, 5, 100)
+    fake_process(tmp_path, 7, ["/usr/bin/python3", "-m", "lonbit.bench.agreement"], tmp_path, 5, 5, 100)
     fake_process(tmp_path, 8, ["/usr/local/bin/ngspice", "-b", "/runs/spec/cell_margins/tt/run.sp"],
                  tmp_path, 2 * TICKS, 0, 300000)
     found = runcost.sample(tmp_path)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import offset
+from lonbit.bench import offset
 
 CASES = Path(__file__).parent / "cases"
 XDUT_LINE = re.compile(r"(?m)^(Xdut\s+)bl(\s+blb\s)")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import netlist_cells
+from lonbit.generate import netlist_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / "lonbit_sequencer.sv", ROOT / "rtl" / "lonbit_clock_gate.sv"]

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from lonbit.devices import Geometry, read_cell_geometries
-from lonbit.sizing import (AREA_BOUND, READ_TARGET, WRITE_TARGET, Sizes, area_of,
+from lonbit.model.devices import Geometry, read_cell_geometries
+from lonbit.model.sizing import (AREA_BOUND, READ_TARGET, WRITE_TARGET, Sizes, area_of,
                            grid_cells, rank_by_slack, smaller_slack)
 
 CELL = """* test cell

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lonbit import netlist, stimulus
+from lonbit.generate import netlist, stimulus
 
 ROOT = Path(__file__).parent.parent
 

@@ -8,8 +8,8 @@ import json
 import sys
 from pathlib import Path
 
-from lonbit.alpha_power import FIT_NAMES, fit_device, read_sweep
-from lonbit.devices import CORNERS, Geometry, SweepSetup, corner_supplies, run_sweep
+from lonbit.model.alpha_power import FIT_NAMES, fit_device, read_sweep
+from lonbit.model.devices import CORNERS, Geometry, SweepSetup, corner_supplies, run_sweep
 
 HERE = Path(__file__).parent
 OUTPUT = HERE / "fits.json"

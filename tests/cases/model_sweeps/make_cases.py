@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lonbit.alpha_power import alpha_power_current
-from lonbit.devices import Geometry, write_table
+from lonbit.model.alpha_power import alpha_power_current
+from lonbit.model.devices import Geometry, write_table
 
 HERE = Path(__file__).parent
 GENERATOR = "tests/cases/model_sweeps/make_cases.py"

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lonbit.alpha_power import alpha_power_current
-from lonbit.mismatch import margin_sigma
+from lonbit.model.alpha_power import alpha_power_current
+from lonbit.model.mismatch import margin_sigma
 
 # Device roles. q stores 0 and sits on the bl side; qb stores 1.
 ROLES = ("access_q", "access_qb", "down_q", "down_qb", "up_q", "up_qb")

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lonbit.alpha_power import FIT_NAMES, PARAMETER_NAMES, fit_device, read_sweep
-from lonbit.devices import CORNERS, Geometry, SweepSetup, corner_supplies, run_sweep
+from lonbit.model.alpha_power import FIT_NAMES, PARAMETER_NAMES, fit_device, read_sweep
+from lonbit.model.devices import CORNERS, Geometry, SweepSetup, corner_supplies, run_sweep
 
 SWEEP_LENGTHS = (0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 SWEEP_WIDTHS = (0.42, 0.50, 0.60, 0.70, 0.84, 1.00, 1.20, 1.50, 2.00)

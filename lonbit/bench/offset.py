@@ -8,7 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "tb" / "sense_offset.sp"
 CELLS = (ROOT / "cells" / "sense_amp.sp", ROOT / "cells" / "sense_driver.sp")
 

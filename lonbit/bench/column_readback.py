@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from lonbit.readback import (WaveformError, crossing, load_waves, logic_level, print_figures,
+from lonbit.bench.readback import (WaveformError, crossing, load_waves, logic_level, print_figures,
                              value_at)
 
 WAVE_FILE = "column.txt"
@@ -97,7 +97,7 @@ def figures(folder, vdd):
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python -m lonbit.column_readback", file=sys.stderr)
+        print("usage: python -m lonbit.bench.column_readback", file=sys.stderr)
         return 2
     return print_figures("column_readback", figures)
 

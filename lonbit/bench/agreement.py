@@ -7,9 +7,9 @@ import re
 import sys
 from pathlib import Path
 
-from lonbit.alpha_power import fit_device, read_sweep
-from lonbit.cell_model import Cell, read_margin, write_voltage
-from lonbit.devices import SimulationError, SweepSetup, read_cell_geometries, run_ngspice, run_sweep
+from lonbit.model.alpha_power import fit_device, read_sweep
+from lonbit.model.cell_model import Cell, read_margin, write_voltage
+from lonbit.model.devices import SimulationError, SweepSetup, read_cell_geometries, run_ngspice, run_sweep
 
 BENCH = Path("tb/cell_margins.sp")
 FIGURE = re.compile(r"^\s*(read_margin|write_margin)\s*=\s*(\S+)\s*$")

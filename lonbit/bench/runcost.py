@@ -168,7 +168,7 @@ def table_text(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lonbit.runcost")
+    parser = argparse.ArgumentParser(prog="lonbit.bench.runcost")
     commands = parser.add_subparsers(dest="command", required=True)
     watching = commands.add_parser("watch")
     watching.add_argument("pid", type=int)

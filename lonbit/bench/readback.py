@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lonbit import stimulus
+from lonbit.generate import stimulus
 
 WORDS = stimulus.WORDS
 BITS = stimulus.BITS
@@ -416,7 +416,7 @@ def print_figures(prog, measure):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python -m lonbit.readback decoder|checkerboard|onehot|cells", file=sys.stderr)
+        print("usage: python -m lonbit.bench.readback decoder|checkerboard|onehot|cells", file=sys.stderr)
         return 2
     return print_figures("readback", lambda folder, vdd: figures(argv[1], folder, vdd))
 

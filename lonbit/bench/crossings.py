@@ -164,7 +164,7 @@ def table(runs, benches):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python -m lonbit.crossings")
+    parser = argparse.ArgumentParser(prog="python -m lonbit.bench.crossings")
     parser.add_argument("folder", type=Path)
     parser.add_argument("--benches", nargs="+", required=True)
     parser.add_argument("--points", nargs="+", required=True)

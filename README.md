@@ -19,7 +19,7 @@ under `cells/`, with the reason for each size beside the device. One column
 gdstk script, `layout/column.py`, checked by Magic, netgen and the kit's
 KLayout deck in `signoff/column.toml`, and every macro bench simulates
 Magic's capacitance extraction of it in all sixteen columns (section 8).
-`sram_core.sp` is typed out by `lonbit/netlist.py` from its regular pattern,
+`sram_core.sp` is typed out by `lonbit/generate/netlist.py` from its regular pattern,
 with the wires that run across the columns (wordlines, sae, pre_n, wd_en,
 din and dout) as one pi segment for each column pitch: the resistance of
 every segment, and the capacitance of the segments that lie outside the
@@ -286,7 +286,7 @@ The last `.ci/run` on a clean clone, of commit 7070fd2, took 3,187 s (53.1
 minutes) of wall time on 8 cores and ended with `SIGNOFF PASS column` and
 `SIGNOFF OPEN lonbit`, only the items of `signoff/pending` open; the run of
 840eeb5 took 3,169 s, and that of 70362e3 3,075 s and failed only its
-planted-fault check (design notes, section 6.8). `lonbit.runcost` sampled
+planted-fault check (design notes, section 6.8). `lonbit.bench.runcost` sampled
 every ngspice process from /proc once a second while sign-off ran; its
 table, from the run of 7070fd2:
 
