@@ -29,8 +29,8 @@ def environment():
 # ----------------------------------------------------------------------------
 
 
-def model_margins(geometries, vdd, header, folder):
-    """Read and write margin of the fitted model, in V, from sweeps through the header."""
+def model_cell(geometries, vdd, header, folder):
+    """Cell of the fitted model, from sweeps through the header."""
     fitted = {}
     for kind in ("nfet", "pfet"):
         group = tuple(dict.fromkeys(g for g in geometries.values() if g.kind == kind))
@@ -38,7 +38,12 @@ def model_margins(geometries, vdd, header, folder):
         sweep = read_sweep(path)
         for index, geometry in enumerate(group):
             fitted[geometry] = fit_device(sweep, index, vdd).as_array()
-    cell = Cell.from_roles({role: fitted[geometry] for role, geometry in geometries.items()})
+    return Cell.from_roles({role: fitted[geometry] for role, geometry in geometries.items()})
+
+
+def model_margins(geometries, vdd, header, folder):
+    """Read and write margin of the fitted model, in V."""
+    cell = model_cell(geometries, vdd, header, folder)
     return float(read_margin(cell, vdd)), float(write_voltage(cell, vdd))
 
 

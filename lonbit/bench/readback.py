@@ -414,10 +414,27 @@ def print_figures(prog, measure):
     return 0
 
 
+def cells_with_model(folder, vdd, environ=os.environ):
+    """macro_cells' figures and, beside them, the read path model's at this corner."""
+    from lonbit.bench import split_model
+
+    result = figures("cells", folder, vdd)
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+               if not environ.get(name)]
+    if missing:
+        raise WaveformError(f"{', '.join(missing)} not set, so the model cannot run")
+    result.update(split_model.measure(
+        folder, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], vdd,
+        environ["SIGNOFF_CORNER"], result["energy_per_access"]))
+    return result
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python -m lonbit.bench.readback decoder|checkerboard|onehot|cells", file=sys.stderr)
         return 2
+    if argv[1] == "cells":
+        return print_figures("readback", cells_with_model)
     return print_figures("readback", lambda folder, vdd: figures(argv[1], folder, vdd))
 
 
