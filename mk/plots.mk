@@ -1,0 +1,17 @@
+# ============================================================================
+# plots.mk   datasheet plots from a named sign-off run
+# ============================================================================
+# Not part of CI or BUILD_TARGETS. PLOT_RUN is the folder that `signoff run
+# signoff/lonbit.toml` left, PLOT_LABEL the run's name as the datasheet cites
+# it, and the sampling plot reads the table of `make sampling`.
+#
+#   make plots PLOT_RUN=/tmp/ci/main/build/signoff/lonbit PLOT_LABEL="CI of abc1234"
+
+.PHONY: plots
+
+PLOT_RUN   ?= build/signoff/lonbit
+PLOT_LABEL ?= $(PLOT_RUN)
+
+plots: venv
+	$(PYTHON) -m lonbit.generate.plots --run $(PLOT_RUN) --label "$(PLOT_LABEL)" \
+		--fits build/model/fits.npz --sets build/model/sampling/sets.csv --out doc
