@@ -41,7 +41,7 @@ checkerboard: build
 # A macro run holds up to about 3 GB, so at most six go at once.
 SIGNOFF_JOBS ?= $(shell jobs=$$(nproc); [ $$jobs -gt 6 ] && jobs=6; echo $$jobs)
 
-signoff: build
+signoff: build build/model/fits.npz
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 clean:

@@ -16,6 +16,11 @@ MODEL_JOBS ?= 2
 size: venv
 	$(MODEL_ENV) $(PYTHON) -m lonbit.model.sizing --out build/model --jobs $(MODEL_JOBS)
 
+# The fitted table of the check is the model's parameter file for the
+# sequencer bench as well.
+build/model/fits.npz: cells/bitcell.sp $(wildcard lonbit/model/*.py)
+	$(MAKE) size-check
+
 size-check: venv
 	$(MODEL_ENV) $(PYTHON) -m lonbit.model.sizing --out build/model --jobs $(MODEL_JOBS) \
 		--check cells/bitcell.sp
