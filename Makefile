@@ -32,7 +32,7 @@ include mk/*.mk
 
 build: venv $(BUILD_TARGETS)
 
-test: build
+test: build build/model/fits.npz
 	$(PYTHON) -m pytest -q
 
 checkerboard: build

@@ -444,3 +444,112 @@ designer who mistyped the size in both would, with ``make layout`` as the
 fault's build. On a patched copy, column_readback on the extracted column
 read 1 bit wrong at tt and 2 at ss. Two scratch runs had shown that a
 tenth of that (1.5 um, and 0.6 um) still reads right at tt, ss and fs.
+
+7. Behavioural model and sequencer logic
+========================================
+
+7.1 The header file gone by the time the post runs
+--------------------------------------------------
+
+macro_cells' post now fits the cell at its corner and runs one extracted
+column (``lonbit/bench/split_model.py``). Its first run failed: signoff sets
+``SIGNOFF_HEADER`` for a post as for a command, but a probe post that listed
+its run folder (a scratch configuration with row_decoder alone) found no
+header file there, and the sweep decks could not include it. The post now
+takes the lines above ``.include cells.spice`` from the run's own deck
+(``run.sp``), which are that header, and fails if it cannot find them.
+
+7.2 Split of the read path model against the transistors
+--------------------------------------------------------
+
+The first model took the wordline's 50 % open time at full gate drive and gave
+958 mV at ff against the transistors' 378 mV. The wordline pulse that the
+replica column cuts never reaches vdd (1.36 V of 1.80 V at tt, 1.27 V of
+1.62 V at ss, read from macro_cells' waveforms), so the model now integrates
+its fitted read current under the far column's own wordline waveform. The
+bitline capacitance was first taken with both bitlines drawn down together
+(17.1 fF at tt); a read moves one bitline, so the column deck now draws bl
+alone and divides the charge by the split it leaves (16.2 fF). In scratch
+runs of macro_cells on the tree of commit 0a547e8 with the post, the model's
+split at the far column lies 47 mV (ss) to 113 mV (ff) above the
+transistors'. Two causes were seen in the waveforms and not removed: the
+column deck's kickback (39 to 59 mV) is about two thirds of the split lost
+after sense enable in the macro (near 88 mV for word 0 at tt), and at tt the
+model's drop matched word 15's split at sense enable within 1 % but lay 12 %
+above word 0's.
+
+7.3 Slack of the routed sequencer at the slow corner
+----------------------------------------------------
+
+The first pass of the stock flow routed the sequencer with no violation and
+met setup and hold at the fast corner (0.619 ns and 0.164 ns), but the slow
+corner, the kit's ``sky130_fd_sc_hd__ss_n40C_1v60`` Liberty with the 5 %
+derate, gave -0.537 ns of setup slack and -0.078 ns of hold slack. It failed
+on the clock gates' enable checks (pre_n, behind its own clock gate and
+loaded by the output, into the gates' early clock pins), on wl_en and sae
+against an output budget of the next rising edge less 0.1 ns, on the two
+rising-to-falling flop paths (-0.150 ns and -0.136 ns with no gate between
+them, as the design review foresaw), on cs's paths into the launch flops,
+and on the removal of rst_n. Each row below is one routed run, timed by the
+same per-corner script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Setup, slow (ns)
+     - Hold, slow (ns)
+   * - clock tree built through the three clock gates (the flow's default)
+     - -0.806
+     - not recorded
+   * - tree on clk alone up to the gates, 0.40 ns maximum transition
+     - -0.537
+     - -0.078
+   * - sae and the write wordline from reset latches open while clk is low,
+       clock gates of drive 4, a registered ``ready`` so that cs meets one
+       gate, and each output due before the next edge of its own kind
+     - -0.188
+     - +0.043
+   * - the same with a ``busy`` register in place of ``ready``
+     - -0.492
+     - -0.122
+   * - the same with a kept copy of pre_n feeding the start gate
+     - -0.417
+     - +0.054
+   * - that copy with the default tree, and with a 0.25 ns setup margin
+     - -0.764, -0.725
+     - -0.103, -0.127
+   * - ``busy`` set from start and pre_n, a ``launched`` register, the two
+       clock gates' enables from their own kit gates, the host's earliest
+       input at the slow corner (adopted)
+     - +0.112
+     - +0.221
+
+The adopted sequencer keeps the timing table. sae and the write wordline
+leave latches (``sky130_fd_sc_hd__dlrtn_1``, named in the RTL under
+``SYNTHESIS``) that open at the falling edge, so a rising-edge flop has until
+the next rising edge to reach them and the half-period paths borrow nothing
+(0.569 ns at the slow corner). ``busy`` (e0 to e6) and ``launched`` (e0 to
+e2) let cs reach every launch flop through one gate, and each clock gate's
+enable leaves its own gate, because its clock pin sees the clock about
+0.5 ns ahead of the registers behind it. In the SDC every output is due
+before the next edge of the kind that moves it, and the host's earliest
+input is 0.50 ns at the slow corner, where the first pass had taken the
+fast corner's 0.15 ns for both. The fast corner gives 1.012 ns and
+0.140 ns.
+
+The kit's slow Liberty is much slower than the slow transistor corner that
+the macro benches run. A scratch ngspice deck of one dfrtp_1 at ss, -40 C
+and 1.60 V, 5 fF of load and a 100 ps clock edge, gave 0.374 ns from clock to
+Q, where ``ss_n40C_1v60`` gives about 0.69 ns for the same load and edge.
+
+7.4 The first read of a run holds its wordline
+----------------------------------------------
+
+In every macro_cells run the first read's wordline stays open to the end of
+its half period (1.58 V peak at ss, split 1.39 V), while every later read is
+cut by the replica column (1.27 V peak, split 0.26 V to 0.32 V at ss). The
+cause was not traced. The bench's smallest split comes from the later reads,
+so that figure is not affected, the read path model takes the smallest split
+of all reads, and the datasheet's access waveform shows the last read of the
+pattern.

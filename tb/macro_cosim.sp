@@ -27,8 +27,10 @@ Xsequencer clk rst_n cs we a0 a1 a2 a3
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The step limit of 50 ps keeps the solver near the edges without tracking
-* every idle node.
+* The step limit is 100 ps, where macro_cells keeps 50 ps for its timing and
+* energy figures. This bench judges bits read, and at 100 ps a scratch run of
+* the checkerboard at tt read every bit right in 20 % less CPU time, its
+* smallest split 315.5 mV against 291.4 mV at 50 ps.
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
@@ -49,7 +51,7 @@ save v(xcore.xcolumn4.xsense_reset_n) v(xcore.xcolumn5.xsense_reset_n) v(xcore.x
 save v(xcore.xcolumn10.xsense_reset_n) v(xcore.xcolumn11.xsense_reset_n) v(xcore.xcolumn12.xsense_reset_n) v(xcore.xcolumn13.xsense_reset_n) v(xcore.xcolumn14.xsense_reset_n) v(xcore.xcolumn15.xsense_reset_n)
 save v(clk) v(wl_en) v(sae) v(aq0) v(aq1) v(aq2)
 save v(aq3)
-tran 10p 325n 0 50p
+tran 10p 325n 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata macro.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xcore.bl0) v(xcore.bl1) v(xcore.bl2) v(xcore.bl3) v(xcore.bl4) v(xcore.bl5) v(xcore.bl6) v(xcore.bl7) v(xcore.bl8) v(xcore.bl9) v(xcore.bl10) v(xcore.bl11) v(xcore.bl12) v(xcore.bl13) v(xcore.bl14) v(xcore.bl15) v(xcore.blb0) v(xcore.blb1) v(xcore.blb2) v(xcore.blb3) v(xcore.blb4) v(xcore.blb5) v(xcore.blb6) v(xcore.blb7) v(xcore.blb8) v(xcore.blb9) v(xcore.blb10) v(xcore.blb11) v(xcore.blb12) v(xcore.blb13) v(xcore.blb14) v(xcore.blb15) v(xcore.sae_c0) v(xcore.sae_c1) v(xcore.sae_c2) v(xcore.sae_c3) v(xcore.sae_c4) v(xcore.sae_c5) v(xcore.sae_c6) v(xcore.sae_c7) v(xcore.sae_c8) v(xcore.sae_c9) v(xcore.sae_c10) v(xcore.sae_c11) v(xcore.sae_c12) v(xcore.sae_c13) v(xcore.sae_c14) v(xcore.sae_c15) v(xcore.xcolumn0.xsense_set_n) v(xcore.xcolumn1.xsense_set_n) v(xcore.xcolumn2.xsense_set_n) v(xcore.xcolumn3.xsense_set_n) v(xcore.xcolumn4.xsense_set_n) v(xcore.xcolumn5.xsense_set_n) v(xcore.xcolumn6.xsense_set_n) v(xcore.xcolumn7.xsense_set_n) v(xcore.xcolumn8.xsense_set_n) v(xcore.xcolumn9.xsense_set_n) v(xcore.xcolumn10.xsense_set_n) v(xcore.xcolumn11.xsense_set_n) v(xcore.xcolumn12.xsense_set_n) v(xcore.xcolumn13.xsense_set_n) v(xcore.xcolumn14.xsense_set_n) v(xcore.xcolumn15.xsense_set_n) v(xcore.xcolumn0.xsense_reset_n) v(xcore.xcolumn1.xsense_reset_n) v(xcore.xcolumn2.xsense_reset_n) v(xcore.xcolumn3.xsense_reset_n) v(xcore.xcolumn4.xsense_reset_n) v(xcore.xcolumn5.xsense_reset_n) v(xcore.xcolumn6.xsense_reset_n) v(xcore.xcolumn7.xsense_reset_n) v(xcore.xcolumn8.xsense_reset_n) v(xcore.xcolumn9.xsense_reset_n) v(xcore.xcolumn10.xsense_reset_n) v(xcore.xcolumn11.xsense_reset_n) v(xcore.xcolumn12.xsense_reset_n) v(xcore.xcolumn13.xsense_reset_n) v(xcore.xcolumn14.xsense_reset_n) v(xcore.xcolumn15.xsense_reset_n) v(clk) v(wl_en) v(sae) v(aq0) v(aq1) v(aq2) v(aq3)

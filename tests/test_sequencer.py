@@ -76,12 +76,12 @@ def test_bench_passes(tmp_path):
 
 # Each fault is a slip in the RTL, given as (old text, new text).
 FAULTS = {
-    "falling flops on the rising edge": ("always_ff @(negedge control_clk or", "always_ff @(posedge control_clk or"),
-    "no wait after precharge": ("cs & ~pre_n & ~recover", "cs & ~pre_n"),
+    "falling latches open on the rising edge": ("end else if (!control_clk) begin", "end else if (control_clk) begin"),
+    "no wait after precharge": ("busy         <= start | pre_n;", "busy         <= start | launched;"),
     "data register without reset": ("din_q <= '0;", "din_q <= din_q;"),
-    "data registers clocked by reads": (".enable    (start & we)", ".enable    (start)"),
-    "read wordline held to e2": ("(read_launch & ~sae) | write_wordline", "read_launch | write_wordline"),
-    "input registers on every edge": (".enable    (start)", ".enable    (1'b1)"),
+    "data registers clocked by reads": ("assign data_enable    = start & we;", "assign data_enable    = start;"),
+    "read wordline held to e2": ("(read_launch & ~sae_copy) | write_wordline", "read_launch | write_wordline"),
+    "input registers on every edge": (".enable    (address_enable)", ".enable    (1'b1)"),
     "write enable one period short": ("wd_en        <= (start & we) | write_launch;", "wd_en        <= start & we;"),
     "read and write swapped": ("read_launch  <= start & ~we;", "read_launch  <= start & we;"),
 }
@@ -209,6 +209,11 @@ class Netlist:
         assert pin == "Q" and self.kind(name).startswith("df"), f"{net} is not a flop output"
         return name
 
+    def latch_of(self, net):
+        name, pin = self.driver[self.names[net][0]]
+        assert pin == "Q" and self.kind(name).startswith("dlrtn"), f"{net} is not a latch output"
+        return name
+
     def sources(self, bit):
         """Flops and input ports that reach a bit through logic, once for every path."""
         if bit not in self.driver:
@@ -227,35 +232,39 @@ def netlist(synthesised):
 
 def test_cell_counts(netlist):
     count = collections.Counter(netlist.kind(name) for name in netlist.cells)
-    assert count["dfrtp_1"] == 25
-    assert count["dfrtn_1"] == 2
-    assert count["dlclkp_1"] + count["dlclkp_4"] == 3
-    assert sum(number for kind, number in count.items() if kind.startswith(("df", "dl"))) == 30
+    assert count["dfrtp_1"] == 26
+    assert count["dlrtn_1"] == 3
+    assert count["dlclkp_4"] == 3
+    assert sum(number for kind, number in count.items() if kind.startswith(("df", "dl"))) == 32
 
 
-def test_outputs_leave_flops(netlist):
-    for port in ("pre_n", "sae", "wd_en"):
+def test_outputs_leave_registers(netlist):
+    for port in ("pre_n", "wd_en"):
         netlist.flop_of(port)
-    assert netlist.kind(netlist.flop_of("sae")) == "dfrtn_1"
+    netlist.latch_of("sae")
+    # the sae output's latch drives the port alone
+    assert netlist.loads[netlist.names["sae"][0]] == []
 
 
 def test_wordline_enable_is_glitch_free(netlist):
     # Each term of wl_en reaches the gate by one path only, so a single moving
     # input can change the output once at most.
     sources = netlist.sources(netlist.ports["wl_en"]["bits"][0])
-    expected = [netlist.flop_of(net) for net in ("read_launch", "sae", "write_wordline")]
+    expected = [netlist.flop_of("read_launch"), netlist.latch_of("sae_copy"), netlist.latch_of("write_wordline")]
     assert sorted(sources) == sorted(expected)
 
 
 def test_half_period_paths_have_no_gate(netlist):
     clock = netlist.pin(netlist.flop_of("read_launch"), "CLK")
+    latches = [name for name in netlist.cells if netlist.kind(name) == "dlrtn_1"]
+    assert len(latches) == 3
+    for name in latches:
+        driver, pin = netlist.driver[netlist.pin(name, "D")]
+        assert pin == "Q" and netlist.kind(driver) == "dfrtp_1"
+        assert netlist.pin(name, "GATE_N") == netlist.pin(driver, "CLK") == clock
     for name in netlist.cells:
-        if netlist.kind(name) == "dfrtn_1":
-            driver, pin = netlist.driver[netlist.pin(name, "D")]
-            assert pin == "Q" and netlist.kind(driver) == "dfrtp_1"
-            assert netlist.pin(name, "CLK_N") == netlist.pin(driver, "CLK") == clock
-        elif netlist.kind(name) == "dfrtp_1":
-            assert all(netlist.kind(source) != "dfrtn_1" for source in netlist.sources(netlist.pin(name, "D"))
+        if netlist.kind(name) == "dfrtp_1":
+            assert all(netlist.kind(source) != "dlrtn_1" for source in netlist.sources(netlist.pin(name, "D"))
                        if source in netlist.cells)
 
 
@@ -265,7 +274,7 @@ def test_control_clock_passes_a_gate_cell(netlist):
     assert pin == "GCLK" and netlist.kind(gate).startswith("dlclkp")
     assert netlist.pin(gate, "CLK") == netlist.ports["clk"]["bits"][0]
     loads = netlist.loads[netlist.pin(gate, "GCLK")]
-    assert len(loads) == 7 and all(netlist.kind(name).startswith("dfrt") for name, _ in loads)
+    assert len(loads) == 9 and all(netlist.kind(name).startswith(("dfrt", "dlrtn")) for name, _ in loads)
 
 
 def gate_of(netlist, port):
@@ -280,9 +289,9 @@ def test_input_registers_are_gated(netlist):
     address_gate, data_gate = gate_of(netlist, "addr_q"), gate_of(netlist, "din_q")
     assert address_gate != data_gate
     assert sorted(netlist.sources(netlist.pin(address_gate, "GATE"))) == sorted(
-        ["cs", netlist.flop_of("pre_n"), netlist.flop_of("recover")])
+        ["cs", netlist.flop_of("busy")])
     assert sorted(netlist.sources(netlist.pin(data_gate, "GATE"))) == sorted(
-        ["cs", "we", netlist.flop_of("pre_n"), netlist.flop_of("recover")])
+        ["cs", "we", netlist.flop_of("busy")])
     for gate, count, inputs, outputs in ((address_gate, 4, "addr", "addr_q"), (data_gate, 16, "din", "din_q")):
         loads = netlist.loads[netlist.pin(gate, "GCLK")]
         assert len(loads) == count and all(pin == "CLK" for _, pin in loads)
