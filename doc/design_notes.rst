@@ -85,9 +85,14 @@ The other decks were not tried one by one. macro_cosim's 325 ns is the 32
 accesses of the checkerboard at 10 ns each, and macro_onehot's the same for
 the address walk, so neither can be shortened without leaving out words. A
 100 ps step limit on macro_cosim was started once, but its machine was shut
-down before it finished, and its figures were never read; it was not
-rerun, because the same limit moved macro_cells' access time by 56 ps.
-The short decks (cell_margins, sense_offset, row_decoder, column_readback)
+down before it finished, and its figures were never read. Once the drawn
+column had raised the CI run to about 251 CPU minutes, more than two cores
+can give in 120 minutes, a pair of macro_cosim runs at tt (the sequencer
+of commit 0a547e8, side by side with other work) took 712 CPU seconds at
+50 ps and 573 at 100 ps, both reading every bit right, with the smallest
+split at 291.4 mV and 315.5 mV and wl_en 58 ps later. macro_cosim and
+macro_onehot judge bits read, so both now run at 100 ps; macro_cells keeps
+50 ps for its timing and energy figures. The short decks (cell_margins, sense_offset, row_decoder, column_readback)
 take under 9 CPU minutes together in CI and were left alone.
 
 1.3 Memory of a macro run
@@ -469,14 +474,17 @@ replica column cuts never reaches vdd (1.36 V of 1.80 V at tt, 1.27 V of
 its fitted read current under the far column's own wordline waveform. The
 bitline capacitance was first taken with both bitlines drawn down together
 (17.1 fF at tt); a read moves one bitline, so the column deck now draws bl
-alone and divides the charge by the split it leaves (16.2 fF). In scratch
-runs of macro_cells on the tree of commit 0a547e8 with the post, the model's
-split at the far column lies 47 mV (ss) to 113 mV (ff) above the
-transistors'. Two causes were seen in the waveforms and not removed: the
-column deck's kickback (39 to 59 mV) is about two thirds of the split lost
-after sense enable in the macro (near 88 mV for word 0 at tt), and at tt the
-model's drop matched word 15's split at sense enable within 1 % but lay 12 %
-above word 0's.
+alone and divides the charge by the split it leaves (16.2 fF). In the CI
+run of commit 11d05a5 the model's split at the far column lies 52 mV (ss) to
+104 mV (ff) above the transistors'. Two causes were seen in the waveforms of
+a scratch run at tt (the sequencer before section 7.3) and not removed: the
+column deck's kickback (39 to 59 mV over the corners) is about two thirds of
+the split lost after sense enable in the macro (near 88 mV for word 0), and
+the model's drop matched word 15's split at sense enable within 1 % but lay
+12 % above word 0's. The typical read paths in ``lonbit/model/array.py``,
+which the sequencer bench and the sampling run use, were typed in from
+scratch runs before section 7.3; the CI run gives effective open times
+within 8 ps of them (88 ps against 96 ps at ss, 80 ps against 79 ps at tt).
 
 7.3 Slack of the routed sequencer at the slow corner
 ----------------------------------------------------
@@ -553,3 +561,15 @@ cause was not traced. The bench's smallest split comes from the later reads,
 so that figure is not affected, the read path model takes the smallest split
 of all reads, and the datasheet's access waveform shows the last read of the
 pattern.
+
+7.5 Energy of the timing-closed sequencer
+-----------------------------------------
+
+With the sequencer of section 7.3, macro_cells at tt gave 5.87 pJ per
+access, of which the sequencer's kit cells drew 2.61 pJ (44.4 %), against
+5.46 pJ and 2.22 pJ before (``signoff sim`` at tt on the tree of commit
+11d05a5, and the CI run of 7070fd2). The 6 pJ row still holds, by 0.13 pJ.
+The control flops' clock gate of drive 4, which toggles on every edge,
+was tried at drive 1 to win some of it back: the routed sequencer then
+missed setup at the slow corner by 0.008 ns, and by 0.067 ns with the
+address registers' gate at drive 1 as well, so both stay at drive 4.

@@ -20,7 +20,9 @@ solvers, margin_model at three other cell geometries, and scratch decks of
 16 cells on one wordline with a gate-delay read pulse at the five corners.
 Their cases are R11 to R21 in section 2. Case R22 was found while the
 column was drawn, by scratch runs of sense_offset (design notes, section
-6.6).
+6.6), and case R23 when the sequencer first went through the stock flow
+(design notes, section 7.3). The change that R23 made to the sequencer had
+no review of its own beyond the runs listed with it.
 
 1. Faults and coverage
 ======================
@@ -46,8 +48,8 @@ stands in ``signoff/pending``.
      - Reads open the wordline from e0, wl_en passes through a replica of the
        predecode path, and sae leaves a falling-edge flop at e1.
      - macro_cells prints e0_to_wordline, e1_to_sense_enable and
-       access_time at every corner. The flow's timing report is not built yet
-       (pending ``sequencer-flow``).
+       access_time at every corner, and sequencer_flow times the routed
+       sequencer at its slow and fast corners.
    * - R2
      - 28 flops clocked in every period cost 5.1 pJ, so the access took
        7.7 pJ against 6 pJ.
@@ -74,17 +76,22 @@ stands in ``signoff/pending``.
      - serious
      - The cell is sized to model mean minus 5 sigma of 185 mV (read) and
        225 mV (write) at every corner and supply.
-     - ``make size`` and cell_margins at every corner and supply. The
-       1,000-set sampling run of the model is not built yet (pending
-       ``model-sampling-run``).
+     - ``make size`` and cell_margins at every corner and supply.
+       ``make sampling`` draws 1,000 sets of 30 model samples at every
+       corner and supply and prints the share that meets both goals; its
+       result is in the README.
    * - R5
      - A rising-edge flop into a falling-edge flop through one gate misses
        setup at ss.
      - serious
-     - Every half-period path runs from one flop straight into the next.
-     - The sequencer's RTL wires sae and the write wordline flop straight to
-       a rising-edge flop. The flow's slack report is not built yet (pending
-       ``sequencer-flow``).
+     - Every half-period path runs from one flop straight into the next. The
+       routed flops still missed by 0.15 ns at the kit's slow Liberty, so
+       sae and the write wordline now leave latches that open at the falling
+       edge, each fed straight from one rising-edge flop (design notes,
+       section 7.3).
+     - sequencer_flow lists every path into and out of those latches, with
+       its slack, at the slow and fast corners; the rows
+       sequencer_setup_slack_slow and sequencer_hold_slack_slow hold them.
    * - R6
      - One inverter after the NOR select holds fifteen wordlines high.
      - serious
@@ -101,7 +108,7 @@ stands in ``signoff/pending``.
        of the first data written, and prints the smallest split beside
        read_errors.
      - The planted fault ``tests/faults/weak_write_pulldown.patch`` fails
-       checkerboard_typical.
+       column_readback_errors on the extracted column.
    * - R8
      - An offset printed in volts passes the split goal a thousand times
        over, and a magnitude reads 0.6 of the true sigma.
@@ -141,14 +148,15 @@ stands in ``signoff/pending``.
      - serious
      - Any rising edge with cs high while idle is e0, and cs is ignored until
        the rising edge four periods later.
-     - The sequencer's Icarus smoke test issues accesses after idle gaps of
-       one to five periods. The full self-checking bench is not built yet
-       (pending ``sequencer-bench``).
+     - sequencer_bench (cocotb on Icarus) issues 308 random accesses after
+       idle gaps of one to five periods, with requests while busy and resets
+       in mid-access (row sequencer_failures); the planted
+       ``tests/faults/start_while_busy.patch`` fails it.
 
 2. Faults found in the landed macro
 ===================================
 
-The table below gives the cases of the two later reviews, and R22, in the
+The table below gives the cases of the two later reviews, and R22 and R23, in the
 same form.
 
 .. list-table::
@@ -235,10 +243,10 @@ same form.
      - A model split from read current times the wordline-to-sae time is
        seven times optimistic at fs.
      - serious
-     - The behavioural model will integrate the read current over the
-       wordline's open time at each corner.
-     - macro_cells prints wordline_open at every corner for the model. The
-       behavioural model is not built yet (pending ``behavioural-model``).
+     - The behavioural model integrates its fitted read current under each
+       corner's own wordline waveform.
+     - macro_cells' post prints model_split beside the transistors' split at
+       every corner (design notes, section 7.2).
    * - R20
      - At 0.64 of the default solver's time the CI would still take about
        240 CPU minutes, and eight runs of 2.8 GB hold 22.4 GB.
@@ -262,3 +270,18 @@ same form.
        (design notes, section 6.6).
      - sense_offset at every corner, 30 samples; the goal
        split_over_offset_sigma.
+   * - R23
+     - Routed through the stock flow, the sequencer's rising-to-falling flop
+       paths missed setup by 0.150 ns and 0.136 ns at the kit's
+       ``ss_n40C_1v60`` Liberty with the 5 % derate, with no gate between
+       the flops, and the clock gates' enables missed by 0.54 ns.
+     - serious
+     - sae and the write wordline leave reset latches open while clk is low,
+       each fed straight from one rising-edge flop; ``busy`` and
+       ``launched`` registers and the gates' own enable cells let cs reach
+       every register through one gate (design notes, section 7.3). The
+       timing table is unchanged.
+     - sequencer_flow at its slow and fast corners (rows
+       sequencer_setup_slack_slow and sequencer_hold_slack_slow);
+       sequencer_bench and the Icarus smoke test on the RTL; every macro
+       bench on the kit-cell netlist.

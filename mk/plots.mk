@@ -3,7 +3,8 @@
 # ============================================================================
 # Not part of CI or BUILD_TARGETS. PLOT_RUN is the folder that `signoff run
 # signoff/lonbit.toml` left, PLOT_LABEL the run's name as the datasheet cites
-# it, and the sampling plot reads the table of `make sampling`.
+# it, PLOT_FITS the fitted table of that run's `make size-check`, and the
+# sampling plot reads the table of `make sampling`.
 #
 #   make plots PLOT_RUN=/tmp/ci/main/build/signoff/lonbit PLOT_LABEL="CI of abc1234"
 
@@ -11,7 +12,9 @@
 
 PLOT_RUN   ?= build/signoff/lonbit
 PLOT_LABEL ?= $(PLOT_RUN)
+PLOT_FITS  ?= build/model/fits.npz
+PLOT_SETS  ?= build/model/sampling/sets.csv
 
 plots: venv
 	$(PYTHON) -m lonbit.generate.plots --run $(PLOT_RUN) --label "$(PLOT_LABEL)" \
-		--fits build/model/fits.npz --sets build/model/sampling/sets.csv --out doc
+		--fits $(PLOT_FITS) --sets $(PLOT_SETS) --out doc

@@ -185,7 +185,7 @@ def sampling_plot(sets_path, output, label=""):
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("goal figure of one set of 30 samples (mV)")
     figure.suptitle(f"Margin goals of {len(read)} sampled sets, model", fontsize=10)
-    stamp(figure, f"sampling run, {label or sets_path}")
+    stamp(figure, f"make sampling, {label or sets_path}")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output, dpi=110)
     pyplot.close(figure)
@@ -208,7 +208,7 @@ def main(argv=None):
     try:
         access_plot(args.run, out / "access_ss.png", "ss", args.label)
         margins_plot(Path(args.run) / "spec" / "values.csv", args.fits, out / "margins.png", args.label)
-        sampling_plot(args.sets, out / "sampling.png", args.label)
+        sampling_plot(args.sets, out / "sampling.png")
     except (OSError, ValueError, WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -11,14 +11,19 @@ write budgets (mean minus 5 sigma of 185 mV and 225 mV at every corner and at
 1.62 V and 1.98 V) is largest. A SystemVerilog sequencer runs each access in
 four periods of a 400 MHz clock, using both edges, so the macro runs at 100 MHz.
 A replica column of the array's own cells closes the read wordline once a few
-hundred millivolts have developed on the bitlines.
+hundred millivolts have developed on the bitlines. The same margin model is
+the macro's behavioural model (`lonbit.model.array`): it predicts each
+cell's margins and each read's bitline split at every corner, drives the
+sequencer's self-checking bench, and answers the array's mismatch yield in a
+sampling run that CI could not afford on transistors. The datasheet is
+`doc/datasheet.rst`.
 
 The circuits are hand-written SPICE on the kit's devices, one block to a file
 under `cells/`, with the reason for each size beside the device. One column
 (sixteen cells, precharge, write driver and sense amplifier) is drawn by a
 gdstk script, `layout/column.py`, checked by Magic, netgen and the kit's
 KLayout deck in `signoff/column.toml`, and every macro bench simulates
-Magic's capacitance extraction of it in all sixteen columns (section 8).
+Magic's capacitance extraction of it in all sixteen columns (section 9).
 `sram_core.sp` is typed out by `lonbit/generate/netlist.py` from its regular pattern,
 with the wires that run across the columns (wordlines, sae, pre_n, wd_en,
 din and dout) as one pi segment for each column pitch: the resistance of
@@ -35,7 +40,7 @@ instead (section 4).
     |     |     |   |      |          |
  +--v-----v-----v---v------v----------v--+
  | sequencer (rtl/lonbit_sequencer.sv)    |   Yosys-mapped sky130_fd_sc_hd cells,
- | launch flops, clock-gated registers    |   or Icarus through d_cosim
+ | launch flops, latches, gated registers |   or Icarus through d_cosim
  +--+--------+-----------+---------------+
     | addr_q | wl_en     | pre_n, wd_en, sae --> sense_driver, din_q[15:0]
  +--v--------v--+     +--v-------------------------------------------+
@@ -92,29 +97,33 @@ netlists under `cells/`, simulated with junction areas; the cell margins and
 the sense amplifier's offset are measured on the schematic cell and sense
 amplifier, as the specification and the plan set.
 
-Every figure below comes from the `.ci/run` of commit 7070fd2 on a clean
+Every figure below comes from the `.ci/run` of commit 11d05a5 on a clean
 clone (`signoff run` on `signoff/lonbit.toml` and `signoff/column.toml`, and
-`make size-check` for the two model lines); the runs of commits 70362e3 and
-840eeb5, the same circuits and drawing, printed the same figures except the
-sense amplifier's offset, whose bench load 7070fd2 set from the extraction. The previous column
-gives the figure of commit 1d69d9a, where the column was not drawn and every
-row was judged on the schematic with estimated wire loads. Margins are those
-of the named state q = 0, and the margin goals take the lowest mean over
-every corner and supply less four times the largest sigma.
+`make size-check` for the two model lines). The previous column gives the
+figure of the CI run of commit 7070fd2, the same drawn column with the
+sequencer before the changes of design notes section 7.3 and the
+checkerboard benches at a 50 ps step limit. Margins are those of the named
+state q = 0, and the margin goals take the lowest mean over every corner and
+supply less four times the largest sigma. The datasheet, `doc/datasheet.rst`,
+gives every row of the same run.
 
 | row | limit | result | previous | where | bench | source |
 |---|---|---|---|---|---|---|
 | checkerboard at typical, bits read wrong | 0 | 0 | 0 | tt | macro_cosim | extracted |
 | checkerboard with mismatch, bits read wrong | 0 | 0 in 15 runs | 0 in 15 runs | 5 corners, 3 samples each | macro_cosim | extracted |
 | address walk (1 << i to word i), bits read wrong | 0 | 0 | 0 | tt | macro_onehot | extracted |
-| read access time | 4.0 ns | 3.15 ns | 3.12 ns (schematic) | ss | macro_cells | extracted |
-| read access time, stretch | 3.0 ns | 3.15 ns, missed by 0.15 ns | 3.12 ns, missed | ss | macro_cells | extracted |
+| read access time | 4.0 ns | 3.23 ns | 3.15 ns | ss | macro_cells | extracted |
+| read access time, stretch | 3.0 ns | 3.23 ns, missed by 0.23 ns | 3.15 ns, missed | ss | macro_cells | extracted |
 | read margin, mean - 4 sigma | 160 mV min | 378.3 mV (512.7 - 4 x 33.6) | 378.3 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
 | write margin, mean - 4 sigma | 200 mV min | 422.3 mV (558.5 - 4 x 34.1) | 422.3 mV | mean at fs 1.62 V, sigma at fs 1.98 V | cell_margins, 30 samples | schematic |
-| bitline split over offset sigma | 6 min | 14.7 (241.9 mV over 16.5 mV) | 22.9 (schematic) | split at fs, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
-| standby leakage | 15 uA | 0.636 uA | 0.785 uA | ff, 1.98 V, 105 C | standby | extracted |
-| energy per access | 6 pJ | 5.46 pJ, sequencer 2.22 pJ (40.6 %) | 5.69 pJ (schematic) | tt | macro_cells | extracted |
+| bitline split over offset sigma | 6 min | 13.9 (228.0 mV over 16.5 mV) | 14.7 | split at ss, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
+| standby leakage | 15 uA | 0.657 uA | 0.636 uA | ff, 1.98 V, 105 C | standby | extracted |
+| energy per access | 6 pJ | 5.87 pJ, sequencer 2.61 pJ (44.4 %) | 5.46 pJ | tt | macro_cells | extracted |
 | model read margin against transistors | 25 mV | 2.66 mV | 2.66 mV | ss | margin_model | model and schematic |
+| sequencer bench, failures and unknown outputs | 0 and 0 | 0 and 0 | not built | one run | sequencer_bench | RTL |
+| routed sequencer, violations | 0 | 0 | not built | one run | sequencer_flow | routed |
+| routed sequencer, setup and hold slack, slow | 0 ns min | 0.112 ns and 0.221 ns | not built | ss_n40C_1v60 Liberty | sequencer_flow | routed |
+| routed sequencer, setup and hold slack, fast | 0 ns min | 1.012 ns and 0.140 ns | not built | ff_n40C_1v95 Liberty | sequencer_flow | routed |
 | model read margin, mean - 5 sigma | 185 mV min | 368.4 mV | 368.4 mV | sf 1.62 V | `make size-check` | model |
 | model write margin, mean - 5 sigma | 225 mV min | 412.0 mV | 412.0 mV | fs 1.62 V | `make size-check` | model |
 
@@ -126,13 +135,14 @@ and the one-column write-and-read bench reads word 15 right after writes of
 it wrong. The 54.8 mV at ss is not a glitch: read from the waveforms of an
 earlier run with the same decoder, wordline 0 is still falling through 55 mV
 at 3.5 ns, when the bench applies the next address, 1.2 ns after wl_en fell.
+All three planted faults of `signoff/lonbit.toml` failed their rows
+(weak_write_pulldown, copied_pull_up on write_margin_mean, start_while_busy
+on sequencer_failures), and short_access_gate failed the column's LVS.
 
-The aim for the drawn column was 5.4 pJ per access at tt with the extracted
-column; 5.46 pJ misses it by 0.06 pJ and meets the 6 pJ row. The first
-drawing gave 6.58 pJ, over the row; design notes section 6.5 gives the three
-changes that brought it down (the sense amplifiers and the precharge take
-sae and pre_n without local buffers, and a smaller output stage) and their
-scratch figures.
+The timing-closed sequencer raised the energy per access at tt from 5.46 pJ
+to 5.87 pJ, 0.13 pJ under the 6 pJ row (design notes, section 7.5), and the
+access time at ss from 3.15 ns to 3.23 ns. The aim of 5.4 pJ set for the
+drawn column is missed by 0.47 pJ.
 
 ### Extracted against schematic
 
@@ -162,19 +172,19 @@ stands at 14.7 times the largest offset sigma.
 
 ### Read path at each corner
 
-From the five macro_cells runs of the same CI (nominal devices, extracted
-column). e0 to wordline and e1 to sense enable are taken at column 15, the
+From the five macro_cells runs of the CI run of 11d05a5 (nominal devices,
+extracted column). e0 to wordline and e1 to sense enable are taken at column 15, the
 far end of the wordline and of sae. The wordline's open time is that of its
 far end. The split is the smallest from sense enable to the StrongARM's
 decision.
 
 | corner | access time (ns) | e0 to wordline (ns) | wordline open (ns) | e1 to sense enable (ns) | sense enable to output (ns) | smallest split (mV) | energy per access (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.44 | 1.10 | 0.19 | 0.62 | 0.55 | 293.0 | 5.46 |
-| ss | 3.15 | 1.70 | 0.29 | 0.99 | 0.87 | 258.2 | 4.32 |
-| ff | 2.16 | 0.87 | 0.16 | 0.49 | 0.40 | 378.1 | 7.26 |
-| sf | 2.69 | 1.32 | 0.25 | 0.74 | 0.67 | 323.9 | 4.45 |
-| fs | 2.69 | 1.37 | 0.29 | 0.75 | 0.69 | 241.9 | 4.61 |
+| tt | 2.48 | 1.06 | 0.19 | 0.66 | 0.55 | 298.2 | 5.87 |
+| ss | 3.23 | 1.60 | 0.28 | 1.06 | 0.88 | 228.0 | 4.58 |
+| ff | 2.21 | 0.84 | 0.16 | 0.54 | 0.41 | 417.4 | 7.91 |
+| sf | 2.77 | 1.29 | 0.22 | 0.83 | 0.67 | 273.9 | 4.80 |
+| fs | 2.68 | 1.34 | 0.29 | 0.74 | 0.69 | 239.9 | 4.97 |
 
 The energy row is set at typical alone; the ff figure is at 1.98 V. The
 sense amplifier's offset sigma over 30 samples, the larger of its two common
@@ -192,27 +202,92 @@ access patterns, so addr_q moves on different bits.
 
 | corner | wl_en, macro_cells | wl_en, macro_cosim | sae, macro_cells | sae, macro_cosim | addr_q, macro_cells | addr_q, macro_cosim | largest difference |
 |---|---|---|---|---|---|---|---|
-| tt | 0.553 | 0.540 to 0.574 | 0.477 | 0.474 to 0.489 | 0.424 | 0.424 to 0.444 | 21 ps (wl_en) |
-| ss | 0.890 | 0.828 to 0.922 | 0.780 | 0.766 to 0.788 | 0.702 | 0.731 to 0.750 | 62 ps (wl_en) |
-| ff | 0.461 | 0.433 to 0.469 | 0.373 | 0.373 to 0.378 | 0.322 | 0.321 to 0.345 | 28 ps (wl_en) |
-| sf | 0.658 | 0.636 to 0.693 | 0.562 | 0.553 to 0.564 | 0.527 | 0.530 to 0.535 | 34 ps (wl_en) |
-| fs | 0.689 | 0.652 to 0.724 | 0.578 | 0.560 to 0.592 | 0.516 | 0.511 to 0.550 | 36 ps (wl_en) |
+| tt | 0.521 | 0.550 to 0.616 | 0.519 | 0.501 to 0.562 | 0.434 | 0.427 to 0.433 | 95 ps (wl_en) |
+| ss | 0.783 | 0.864 to 0.911 | 0.850 | 0.830 to 0.927 | 0.691 | 0.746 to 0.806 | 128 ps (wl_en) |
+| ff | 0.420 | 0.435 to 0.473 | 0.416 | 0.389 to 0.412 | 0.312 | 0.333 to 0.388 | 76 ps (addr_q) |
+| sf | 0.624 | 0.664 to 0.730 | 0.655 | 0.673 to 0.690 | 0.528 | 0.558 to 0.560 | 106 ps (wl_en) |
+| fs | 0.672 | 0.746 to 0.785 | 0.569 | 0.598 to 0.619 | 0.514 | 0.548 to 0.585 | 113 ps (wl_en) |
 
-From the CI run of 7070fd2. macro_cells runs nominal devices and macro_cosim
-samples mismatch in every device, the sequencer's kit cells included, so the
-ranges hold the sequencer's own mismatch; the 62 ps at ss is its second
-sample's wl_en, 0.828 ns against 0.890 ns. sae now drives only the sense
-enable driver's input, so it comes about 0.13 ns earlier at tt than in the
-run of 1d69d9a (0.610 ns). Every checkerboard run read all 256 bits right;
-its smallest split was 124.0 mV (ss, first sample).
+From the CI run of 11d05a5. macro_cells runs nominal devices at a 50 ps step
+limit, and macro_cosim samples mismatch in every device, the sequencer's
+kit cells included, at a 100 ps limit; in a scratch pair of runs of the
+checkerboard at tt with the earlier sequencer, the 100 ps limit moved wl_en
+by +58 ps and sae by +52 ps (0.553 ns to 0.611 ns and 0.481 ns to 0.533 ns),
+which accounts for most of the differences above. Every checkerboard run
+read all 256 bits right; its smallest split was 129.5 mV (ss, first
+sample). In the run of 7070fd2 (the earlier sequencer, 50 ps in both) the
+largest difference was 62 ps.
 
-The sequencer's self-checking bench and its OpenROAD flow are not built yet,
-so their rows stand unmeasured in `signoff/pending`. Until then the Icarus
-smoke test in `tests/test_sequencer.py` checks the sequencer's outputs
-against the timing table, after reset and after idle gaps of one to five
-periods.
+### Sequencer logic
 
-The whole list of open items is `signoff/pending`, which CI prints.
+The sequencer keeps the timing table of section 2's ports, but sae and the
+write wordline now leave reset latches (`sky130_fd_sc_hd__dlrtn_1`) that open
+at the falling edge, each fed straight from one rising-edge flop, and cs
+reaches every register through one gate (design notes, section 7.3). The
+logic is judged by two command benches of `signoff/lonbit.toml`, each run
+once; the figures are those of the CI run of 11d05a5:
+
+| row | limit | figure | bench |
+|---|---|---|---|
+| sequencer_failures | 0 | 0 | sequencer_bench |
+| sequencer_unknown_outputs | 0 | 0 | sequencer_bench |
+| sequencer_route_violations | 0 | 0 | sequencer_flow |
+| sequencer_setup_slack_slow | 0 ns min | 0.112 ns | sequencer_flow |
+| sequencer_hold_slack_slow | 0 ns min | 0.221 ns | sequencer_flow |
+| sequencer_setup_slack_fast | 0 ns min | 1.012 ns | sequencer_flow |
+| sequencer_hold_slack_fast | 0 ns min | 0.140 ns | sequencer_flow |
+
+sequencer_bench (cocotb 2.0.1 on Icarus, seed 1729) runs a reset test and
+308 accesses of random words to random addresses, with idle gaps of one to
+five periods, one-period cs pulses, back-to-back accesses, requests while
+busy and three resets in mid-access. Every output is checked against the
+timing table at every clock edge, and every read is evaluated by the
+behavioural array (nominal cells at tt, `build/model/fits.npz` of the same
+run) with the wl_en pulse that the bench measured; any x or z on an output
+after reset counts as an unknown output. The planted
+`tests/faults/start_while_busy.patch` (busy held for one period) fails it.
+
+sequencer_flow runs the stock OpenROAD flow in `$FLOW_HOME` on sky130hd by
+`flow/run.sh` (CORNERS = slow fast with the kit's `ss_n40C_1v60` and
+`ff_n40C_1v95` Liberty, a 5 % derate on cells and nets, a 0.05 ns hold
+margin), then times the routed sequencer with one OpenSTA session for each
+corner on the flow's own extraction. It lists every path into and out of
+the falling-edge latches with its slack in `half_period.rpt`; at the slow
+corner the flops reach the latches with 0.569 ns to spare and the latches'
+outputs meet their budgets with 0.551 ns (wl_en) and 0.940 ns (sae). Each
+output is due 0.10 ns before the next clock edge of the kind that moves it;
+inputs arrive 0.70 ns after the registers' mean clock arrival, at the
+earliest 0.50 ns at the slow corner and 0.15 ns at the fast one. The flow
+took about 80 CPU seconds (user and system) in a scratch run. The routed sequencer's netlist
+is not used by the macro benches, which simulate the Yosys mapping of
+`rtl/synth.tcl` (`build/rtl/sequencer_cells.sp`), so no macro figure
+includes the flow's buffers, resizing or clock tree.
+
+The Icarus smoke test in `tests/test_sequencer.py` still runs in `make
+test`, with eight RTL slips that it must catch, and checks the Yosys
+netlist's structure (latch inputs straight from the launch flops, the
+gates' enables, the outputs' registers).
+
+### Behavioural model against the transistors
+
+macro_cells' post sets the read path model beside every run: it fits the
+cell at that corner, measures one extracted column's read capacitance and
+kickback, and integrates the fitted read current under the far column's own
+wordline waveform. In the CI run of 11d05a5 the model's split at the far
+column was 386.8, 280.5, 521.8, 356.1 and 296.9 mV at tt, ss, ff, sf and fs
+against the transistors' 298.2, 228.0, 417.4, 273.9 and 239.9 mV, so it
+lies 52 to 104 mV high at every corner (design notes, section 7.2); the
+datasheet's section 7 gives the rest of its figures. The model predicts the
+open time that a split of six offset sigmas needs and the array's share of
+the energy, but not the decoder, the sense amplifier's decision or the
+sequencer, so it gives no whole access time or energy.
+
+### Open items
+
+`signoff/pending`, which CI prints, is empty: every row of the
+specification is measured and met. The stretch access time (3.23 ns at ss
+against 3.0 ns) is missed and gates nothing, and the aims of the plan that
+are missed are in section 8.
 
 ## 4. Crossings
 
@@ -226,7 +301,7 @@ a factor of 1.2 with ss devices and 0.8 with ff devices in place of the
 corners' res and cap settings. The figures below come from one `make
 crossings -j 6` on the sources of commit 2107b6f, before the column was
 drawn, so every figure in it is schematic; it was not run again on the
-extracted column. The full table is written to `build/crossings/crossings.md`.
+extracted column or with the present sequencer. The full table is written to `build/crossings/crossings.md`.
 
 | point | wires | read margin (mV) | write margin (mV) | decoder delay (ns), unselected peak (mV) | column_readback errors, split (mV) | macro_cells errors, access (ns), split (mV), energy (pJ) |
 |---|---|---|---|---|---|---|
@@ -247,7 +322,56 @@ point (no mismatch in these runs). column_readback's split at ss 105 C is
 99.5 mV because its fixed 0.17 ns read pulse does not track the corners
 (design notes, section 5.3); the macro's replica close gives 442.9 mV there.
 
-## 5. Tools
+## 5. Margin sampling run
+
+`make sampling` draws, from the margin model with seed 1, 1,000 sets of 30
+cells at every corner and at 1.62 V and 1.98 V, each cell with six Vth
+shifts from the kit's mismatch expressions, and judges each set as sign-off
+judges its 30 samples: the lowest mean over the ten points less four times
+the largest sigma. One run on the margin model of the sources of this
+landing (the cell and the model as in commit 11d05a5; `make sampling`, 2
+processes, 198 CPU seconds for the sets and 1,929 for the arrays) printed:
+
+| figure | read margin | write margin |
+|---|---|---|
+| sets that meet the goal (160 mV, 200 mV) | 100.0 % | 100.0 % |
+| sets that meet both goals | 100.0 % | |
+| lowest goal figure of a set | 332.1 mV | 370.3 mV |
+| median goal figure of a set | 389.2 mV | 433.5 mV |
+| worst point, mean and sigma of all 30,000 draws | sf 1.62 V, 518.2 mV, 29.98 mV | fs 1.62 V, 551.0 mV, 27.51 mV |
+
+No cell of the 30,000 drawn at any point had a read margin or write trip
+point at or below zero. Taken as normal, the worst points' tails give an
+array of 256 cells a chance of 7.6e-65 (read, sf 1.62 V) and 3.9e-87
+(write, fs 1.62 V) of holding a failing cell, an extrapolation far beyond
+any sampled or fitted range. 1,000 whole arrays of `lonbit.model.array` at
+each of the two worst points, every cell and sense amplifier with its own
+draws and the read path of that corner, held no failing cell; the lowest
+sense slack (split after kickback less the signed offset) was 208.8 mV, at
+fs 1.62 V.
+
+`make margin-timing` measures the same statistics from transistors (ten
+`signoff sim` runs of cell_margins, 30 samples each) and from 30 model
+draws, timed in one run:
+
+| point | transistors, mean and sigma (mV) | model less transistors, mean and sigma (mV) |
+|---|---|---|
+| read, sf 1.62 V | 512.7, 30.42 | +10.9, -2.37 |
+| read, all ten points | 512.7 to 681.1, 30.14 to 33.60 | +8.8 to +15.0, -2.4 to -4.7 |
+| write, fs 1.62 V | 558.5, 31.91 | -9.5, -9.78 |
+| write, all ten points | 558.5 to 922.4, 29.79 to 34.06 | -3.6 to -9.5, -7.8 to -11.1 |
+
+The transistors took 231 CPU seconds (signoff and its ngspice children,
+124 s of wall time on 2 cores) and the model 1.16 CPU seconds, so the model
+answers the margin budget 200 times faster by CPU time and 107 times by
+wall clock. Its sigma from the delvto sensitivities (the sizing run's
+figure) lies 0.5 to 1.7 mV below the transistors' for the read margin but
+4.4 to 7.5 mV (15 to 22 %) below for the write margin, more than the 13 %
+standard error of a 30-sample sigma; the ten points share their seeds, so that is one piece
+of evidence, and the write goal keeps over 200 mV of slack. The model draws
+its own random numbers, so statistics are compared, not samples.
+
+## 6. Tools
 
 The project needs these tools on the machine:
 
@@ -255,16 +379,17 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; `signoff run signoff/lonbit.toml` runs every bench at every corner and judges each row |
 | ngspice 45 with XSPICE and `ivlng` | every simulation, the sequencer co-simulated through d_cosim in macro_onehot |
-| Icarus Verilog 13 | the sequencer's smoke test and its d_cosim image |
+| Icarus Verilog 13 | the sequencer's smoke test, its cocotb bench and its d_cosim image |
 | Yosys | maps the sequencer to sky130_fd_sc_hd cells for the transistor benches |
-| Python 3.11 | the margin model, the bench measurements and the layout script (numpy, scipy, gdstk and pytest, pinned in `pyproject.toml`) |
+| Python 3.11 | the margin model, the bench measurements, the layout script and the plots (numpy, scipy, gdstk, cocotb, matplotlib and pytest, pinned in `pyproject.toml`) |
+| OpenROAD, OpenSTA and the flow scripts under `$FLOW_HOME` | the sequencer through the stock flow on sky130hd, and its timing at the slow and fast corners |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the drawn column, run by `signoff`; KLayout's Python module (`$PYTHON_EXE`) renders `doc/column_layout.png` |
 | sky130A under `$PDK_ROOT` | device models, standard cells and the DRC, LVS and extraction decks |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
-## 6. Use
+## 7. Use
 
 Two commands set up a fresh machine and run the main job and the tests:
 
@@ -276,63 +401,72 @@ make test             # builds everything, then runs the pytest suite
 `make signoff` runs the whole sign-off on each configuration in `signoff/`
 (`lonbit.toml` and `column.toml`), as CI does (`.ci/run`). `make layout`
 writes `build/gds/column.gds`, and `make layout-png` renders the picture of
-section 8 from it. `make size` repeats the sizing run of the margin model, and
+section 9 from it. `make size` repeats the sizing run of the margin model, and
 `make size-check` fails unless it returns the sizes committed in
-`cells/bitcell.sp`. `make crossings -j 6` runs the crossings of section 4.
+`cells/bitcell.sp`; its fitted table, `build/model/fits.npz`, is the model's
+parameter file for the tests and the sequencer bench. `make crossings -j 6`
+runs the crossings of section 4. `make sampling` and `make margin-timing`
+are the model runs of section 5, `make sequencer-bench` and `make
+sequencer-flow` run the sequencer's two command benches by hand, and `make
+plots PLOT_RUN=... PLOT_LABEL=...` writes the datasheet's plots from a named
+sign-off run.
 
-## 7. Run time
+## 8. Run time
 
-The last `.ci/run` on a clean clone, of commit 7070fd2, took 3,187 s (53.1
+The last `.ci/run` on a clean clone, of commit 11d05a5, took 3,041 s (50.7
 minutes) of wall time on 8 cores and ended with `SIGNOFF PASS column` and
-`SIGNOFF OPEN lonbit`, only the items of `signoff/pending` open; the run of
-840eeb5 took 3,169 s, and that of 70362e3 3,075 s and failed only its
-planted-fault check (design notes, section 6.8). `lonbit.bench.runcost` sampled
-every ngspice process from /proc once a second while sign-off ran; its
-table, from the run of 7070fd2:
+`SIGNOFF PASS lonbit`; the run of 7070fd2 took 3,187 s. `lonbit.bench.runcost`
+sampled every ngspice process from /proc once a second while sign-off ran;
+its table, from the run of 11d05a5:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 199.2 | 2.71 |
-| macro_cells | 5 | 19.3 | 2.69 |
-| macro_onehot | 1 | 10.6 | 2.24 |
-| sense_offset | 150 | 5.5 | 0.05 |
+| macro_cosim | 16 | 168.2 | 2.74 |
+| macro_cells | 14 | 25.7 | 2.73 |
+| macro_onehot | 1 | 9.7 | 2.23 |
+| sense_offset | 150 | 5.7 | 0.05 |
 | column_readback | 10 | 2.5 | 0.33 |
-| cell_margins | 250 | 1.9 | 0.03 |
-| column_readback (fault) | 5 | 1.4 | 0.33 |
-| standby | 1 | 1.3 | 2.69 |
+| standby | 1 | 2.1 | 2.73 |
+| cell_margins (fault) | 236 | 1.5 | 0.03 |
+| column_readback (fault) | 5 | 1.2 | 0.33 |
+| cell_margins | 204 | 1.2 | 0.03 |
 | row_decoder | 5 | 0.3 | 0.24 |
 | margin_model | 11 | 0.1 | 0.03 |
-| all | 454 | 242.2 | |
+| all | 653 | 218.3 | |
 
-column_readback runs ten times, five in each configuration. A process that
-ends between two samples is not seen: cell_margins made 300 runs and the
-sampler saw 250, so its CPU time here is low by the unseen runs, each under
-a second. DRC, LVS and extraction of the column take seconds (signoff's
-report: 3 s, 1 s and 1 s). Before sign-off, `make test` took 1.4 CPU
-minutes and `make size-check` 7.2 in the run of 2107b6f (not timed again),
-so the whole run took about 251 CPU minutes.
+macro_cells' count holds its five macro runs and the short ngspice runs of
+its read path post (device sweeps and one column); column_readback runs ten
+times, five in each configuration. A process that ends between two samples
+is not seen: cell_margins made 300 runs and the sampler saw 204, so its CPU
+time here is low by the unseen runs, each under a second. The sampler sees
+ngspice alone: the OpenROAD flow took about 80 CPU seconds in a scratch run
+and the cocotb bench about 8, each run twice with the planted logic fault's
+rerun of the bench. signoff's faults check took 126 s of wall time. Before
+sign-off, `make test` took 1.4 CPU minutes and `make size-check` 7.2 in the
+run of 2107b6f (not timed again; the test suite has grown since), so the
+whole run took about 229 CPU minutes.
 
-Against the plan (architecture, section 6.1):
+Against the plan (architecture, section 6.1) and the 120 minutes allowed to
+a run on 2 cores:
 
 | target | plan | this run | status |
 |---|---|---|---|
-| wall time on 8 cores | 45 min | 53.1 min (52.8 and 51.3 min in the runs of 840eeb5 and 70362e3) | missed by 8.1 min |
-| memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.71 GiB = 16.3 GiB (17.5 GB), a bound from the per-run peaks, not a sampled sum | met |
-| CPU time | aim 190 min | about 251 min | missed by about 61 min |
+| wall time on 8 cores | 45 min | 50.7 min | missed by 5.7 min |
+| memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.74 GiB = 16.4 GiB (17.7 GB), a bound from the per-run peaks, not a sampled sum | met |
+| CPU time | aim 190 min | about 229 min | missed by about 39 min |
+| 2 cores | 120 min | at least 115 min by CPU time over 2 cores | met by that bound, not tried on 2 cores |
 
-The 16 macro_cosim runs take 199 of the CPU minutes, 12.4 minutes each
-against 11.1 in the run of 1d69d9a: each of the sixteen extracted columns
-adds about 560 wiring capacitors to the deck. The wall time is lengthened
-by macro_onehot, whose row comes last in signoff's order, so it runs alone
-for about ten minutes at the end. On 2 cores the same CPU time needs at
-least 126 minutes with both cores busy, so by that bound CI on a 2-core
-machine misses the 120 minutes allowed to a run by at least 6 minutes; a
-2-core machine was not tried. The levers not yet taken are the
-100 ps step limit on macro_cosim (design notes, section 1.2) and fewer
-wiring capacitors in the simulated column (couplings below a threshold
-merged to ground), neither of which was tried.
+macro_cosim and macro_onehot now run at a 100 ps step limit (design notes,
+section 1.2): the 16 checkerboard runs took 168 CPU minutes, 10.5 minutes
+each, against 12.4 at 50 ps in the run of 7070fd2. The wall time is
+lengthened by macro_onehot, whose row comes last in signoff's order, so it
+runs alone for about ten minutes at the end. The 115 minutes are a lower
+bound with both cores busy all the time; a 2-core machine was not tried,
+and at six runs of 2.74 GiB the sixteen checkerboard runs would go two at a
+time there. The lever not yet taken is fewer wiring capacitors in the
+simulated column (couplings below a threshold merged to ground).
 
-## 8. Drawn column
+## 9. Drawn column
 
 ![The drawn column, precharge at the left, sense amplifier at the right](doc/column_layout.png)
 
@@ -366,16 +500,19 @@ the row `column_readback_errors` on the extracted column, met at every
 corner. The planted fault `tests/faults/short_access_gate.patch`, the
 access gates drawn 0.15 um long, fails its LVS.
 
-## 9. Layout of the repository
+## 10. Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the generated core netlist |
 | `layout/` | the gdstk script of the column: the frame and rule values, one file for each block, the column, and the PNG renderer |
 | `rtl/` | the sequencer, its clock gate and its co-simulation wrapper |
-| `tb/` | ngspice testbenches, and in `tb/include/` their harness and generated stimulus |
-| `lonbit/` | the margin model, the sizing run, the netlist generators and the bench measurements |
-| `mk/` | the Makefile's parts: model, RTL, core netlist, layout and crossings |
+| `tb/` | ngspice testbenches, the sequencer's cocotb bench, and in `tb/include/` their harness and generated stimulus |
+| `lonbit/model/` | the margin model: alpha-power fits, KCL solves, mismatch, sizing, the behavioural array, its read path and the sampling run |
+| `lonbit/bench/` | the bench measurements and command benches that signoff runs |
+| `lonbit/generate/` | the core netlist, the kit-cell sequencer netlist, the stimulus and the datasheet plots |
+| `flow/` | the stock OpenROAD flow of the sequencer: one script, its config.mk, SDC and timing script |
+| `mk/` | the Makefile's parts: model, sampling, RTL, core netlist, layout, crossings, flow, sequencer bench and plots |
 | `tests/` | pytest suite, the sequencer's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the macro and the drawn column, the locked limits and the pending list |
-| `doc/` | design review table, design notes and the column's picture |
+| `doc/` | the datasheet and its plots, the design review table and the design notes |
