@@ -10,7 +10,8 @@ Every figure in this datasheet names the run that made it and whether it
 comes from the margin model, the schematic or the extracted layout. Unless a
 line says otherwise, the run is the clean-clone ``.ci/run`` of commit
 11d05a5 (``signoff run`` on ``signoff/lonbit.toml`` and ``signoff/column.toml``,
-and ``make size-check`` for the model's sizing figures). "Extracted" means
+and ``make size-check`` for the model's sizing figures); the run of commit
+f8a8ae7 printed the same figures. "Extracted" means
 that all sixteen columns of the macro are Magic's capacitance extraction of
 the drawn column; the decoder, the replica column, the sense enable driver
 and the kit-cell sequencer are transistor netlists, and the wires across the

@@ -26,9 +26,9 @@ export SEQUENCER_SDC      = $(SEQUENCER_DIR)/constraint.sdc
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
-# The slow corner is the macro's own ss (1.62 V, -40 C). The fast one is the
-# kit's cold ff at 1.95 V, a few ps faster than the macro's hot ff, so hold
-# is judged at the harder of the two.
+# The slow corner is the kit's cold ss at 1.60 V, 20 mV under the macro's ss
+# (1.62 V, -40 C). The fast one is the kit's cold ff at 1.95 V, the highest
+# supply of its ff Liberty, for hold; it has no ff Liberty at 1.98 V.
 
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(SEQUENCER_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
@@ -48,7 +48,8 @@ export PLACE_DENSITY      = 0.50
 # The tree is built on clk alone, up to the three clock gates, and each gate
 # drives its 4 to 16 registers directly. A tree behind a gate delays the
 # control registers against the gates' own clock pins, which their enables
-# are timed to; behind all three it cost about 0.25 ns of slack at ss.
+# are timed to; behind all three it cost about 0.25 ns of slack at ss in the
+# first pass of the flow.
 
 export CTS_ARGS           = -clk_nets clk -repair_clock_nets
 

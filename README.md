@@ -413,54 +413,57 @@ sign-off run.
 
 ## 8. Run time
 
-The last `.ci/run` on a clean clone, of commit 11d05a5, took 3,041 s (50.7
+The last `.ci/run` on a clean clone, of commit f8a8ae7, took 2,913 s (48.6
 minutes) of wall time on 8 cores and ended with `SIGNOFF PASS column` and
-`SIGNOFF PASS lonbit`; the run of 7070fd2 took 3,187 s. `lonbit.bench.runcost`
-sampled every ngspice process from /proc once a second while sign-off ran;
-its table, from the run of 11d05a5:
+`SIGNOFF PASS lonbit`, every figure equal to the run of 11d05a5 that the
+results above cite. That run took 3,041 s with two scratch simulations of
+this work running beside it in its first minutes; the run of 7070fd2 took
+3,187 s. `lonbit.bench.runcost` sampled every ngspice process from /proc
+once a second while sign-off ran; its table, from the run of f8a8ae7:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 168.2 | 2.74 |
-| macro_cells | 14 | 25.7 | 2.73 |
-| macro_onehot | 1 | 9.7 | 2.23 |
-| sense_offset | 150 | 5.7 | 0.05 |
-| column_readback | 10 | 2.5 | 0.33 |
-| standby | 1 | 2.1 | 2.73 |
-| cell_margins (fault) | 236 | 1.5 | 0.03 |
-| column_readback (fault) | 5 | 1.2 | 0.33 |
-| cell_margins | 204 | 1.2 | 0.03 |
+| macro_cosim | 16 | 156.3 | 2.74 |
+| macro_cells | 17 | 20.7 | 2.73 |
+| macro_onehot | 1 | 10.1 | 2.23 |
+| sense_offset | 150 | 5.2 | 0.05 |
+| column_readback | 10 | 2.6 | 0.33 |
+| standby | 1 | 2.2 | 2.73 |
+| cell_margins (fault) | 238 | 1.6 | 0.03 |
+| column_readback (fault) | 5 | 1.3 | 0.33 |
+| cell_margins | 214 | 1.3 | 0.03 |
 | row_decoder | 5 | 0.3 | 0.24 |
-| margin_model | 11 | 0.1 | 0.03 |
-| all | 653 | 218.3 | |
+| margin_model | 8 | 0.1 | 0.03 |
+| all | 665 | 201.5 | |
 
 macro_cells' count holds its five macro runs and the short ngspice runs of
 its read path post (device sweeps and one column); column_readback runs ten
 times, five in each configuration. A process that ends between two samples
-is not seen: cell_margins made 300 runs and the sampler saw 204, so its CPU
+is not seen: cell_margins made 300 runs and the sampler saw 214, so its CPU
 time here is low by the unseen runs, each under a second. The sampler sees
 ngspice alone: the OpenROAD flow took about 80 CPU seconds in a scratch run
 and the cocotb bench about 8, each run twice with the planted logic fault's
-rerun of the bench. signoff's faults check took 126 s of wall time. Before
+rerun of the bench. signoff's faults check took 134 s of wall time. Before
 sign-off, `make test` took 1.4 CPU minutes and `make size-check` 7.2 in the
 run of 2107b6f (not timed again; the test suite has grown since), so the
-whole run took about 229 CPU minutes.
+whole run took about 212 CPU minutes (229 in the run of 11d05a5, whose
+simulations the sampler put at 218.3).
 
 Against the plan (architecture, section 6.1) and the 120 minutes allowed to
 a run on 2 cores:
 
 | target | plan | this run | status |
 |---|---|---|---|
-| wall time on 8 cores | 45 min | 50.7 min | missed by 5.7 min |
+| wall time on 8 cores | 45 min | 48.6 min (50.7 min in the run of 11d05a5) | missed by 3.6 min |
 | memory held by simulations | 20 GB at any moment | at most six macro runs at once (`-j 6`), 6 x 2.74 GiB = 16.4 GiB (17.7 GB), a bound from the per-run peaks, not a sampled sum | met |
-| CPU time | aim 190 min | about 229 min | missed by about 39 min |
-| 2 cores | 120 min | at least 115 min by CPU time over 2 cores | met by that bound, not tried on 2 cores |
+| CPU time | aim 190 min | about 212 min | missed by about 22 min |
+| 2 cores | 120 min | at least 106 min by CPU time over 2 cores | met by that bound, not tried on 2 cores |
 
 macro_cosim and macro_onehot now run at a 100 ps step limit (design notes,
-section 1.2): the 16 checkerboard runs took 168 CPU minutes, 10.5 minutes
+section 1.2): the 16 checkerboard runs took 156 CPU minutes, 9.8 minutes
 each, against 12.4 at 50 ps in the run of 7070fd2. The wall time is
 lengthened by macro_onehot, whose row comes last in signoff's order, so it
-runs alone for about ten minutes at the end. The 115 minutes are a lower
+runs alone for about ten minutes at the end. The 106 minutes are a lower
 bound with both cores busy all the time; a 2-core machine was not tried,
 and at six runs of 2.74 GiB the sixteen checkerboard runs would go two at a
 time there. The lever not yet taken is fewer wiring capacitors in the
