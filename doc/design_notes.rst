@@ -573,3 +573,14 @@ The control flops' clock gate of drive 4, which toggles on every edge,
 was tried at drive 1 to win some of it back: the routed sequencer then
 missed setup at the slow corner by 0.008 ns, and by 0.067 ns with the
 address registers' gate at drive 1 as well, so both stay at drive 4.
+
+7.6 A run that ended while the cost sampler read it
+---------------------------------------------------
+
+The clean-clone CI run of commit 6e367b5 passed both sign-off
+configurations but exited 1: ``lonbit.bench.runcost`` stopped at
+``/proc/31861/status: no VmHWM line`` and wrote no cost file. An ngspice run
+had ended between the sampler's reads of its ``stat`` and its ``status``, and
+a zombie's status holds no memory lines. The sampler now passes over a
+process whose status says it is a zombie (its previous sample stands) and
+still fails on a live one without its peak, and a test covers both.

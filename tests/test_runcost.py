@@ -52,6 +52,16 @@ def test_garbled_status_fails(tmp_path):
         runcost.read_process(folder)
 
 
+def test_process_that_ended_while_read_is_passed_over(tmp_path):
+    folder = fake_process(tmp_path, 11, ["ngspice", "-b", "run.sp"], tmp_path, 1, 1, 10)
+    (folder / "status").write_text("Name:\tngspice\nState:\tZ (zombie)\n")
+    assert runcost.read_process(folder) is None
+    # a live process without its peak still fails
+    (folder / "status").write_text("Name:\tngspice\nState:\tR (running)\n")
+    with pytest.raises(runcost.CostError, match="VmHWM"):
+        runcost.read_process(folder)
+
+
 def test_short_stat_fails(tmp_path):
     folder = fake_process(tmp_path, 10, ["ngspice", "-b", "run.sp"], tmp_path, 1, 1, 10)
     (folder / "stat").write_text("10 (ngspice) S 0 0\n")

@@ -50,13 +50,20 @@ def read_process(folder):
     cpu = (int(fields[11]) + int(fields[12])) / ticks
 
     peak = None
+    state = None
     for line in (folder / "status").read_text().splitlines():
+        if line.startswith("State:"):
+            state = line.split()[1] if len(line.split()) > 1 else None
         if line.startswith("VmHWM:"):
             parts = line.split()
             if len(parts) != 3 or parts[2] != "kB":
                 raise CostError(f"{folder}/status: unreadable line {line!r}")
             peak = int(parts[1])
     if peak is None:
+        # A run that ends while it is read leaves a zombie with no memory
+        # lines; its previous sample stands.
+        if state in ("Z", "X"):
+            return None
         raise CostError(f"{folder}/status: no VmHWM line")
     return str(deck), cpu, peak
 
