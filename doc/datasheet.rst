@@ -6,16 +6,18 @@
 lonbit 16 x 16 SRAM macro, SKY130
 ==================================
 
-Every figure in this datasheet names the run that made it and whether it
-comes from the margin model, the schematic or the extracted layout. Unless a
-line says otherwise, the run is the clean-clone ``.ci/run`` of commit
-fe8130b (``signoff run`` on ``signoff/lonbit.toml`` and ``signoff/column.toml``,
-and ``make size-check`` for the model's sizing figures); the run of commit
-ea84492, the same circuits and benches run four at a time, printed the same
-figures. "Extracted" means that all sixteen columns of the macro are Magic's
-capacitance extraction of the drawn column; the decoder, the replica column,
-the sense enable driver and the kit-cell sequencer are transistor netlists,
-and the wires across the columns are the estimates of ``cells/sram_core.sp``.
+Every figure in this datasheet names the run that made it and whether it comes
+from the margin model, the schematic or the extracted layout. Unless a line
+says otherwise, the run is the clean-clone ``.ci/run`` of commit c01d431
+(``signoff run`` on ``signoff/lonbit.toml`` and ``signoff/column.toml``, and
+``make size-check`` for the model's sizing figures). "Extracted" means that
+all sixteen columns of the macro are Magic's capacitance extraction of the
+drawn column; the decoder, the replica column, and the sense enable driver are
+transistor netlists, each kit cell of the sequencer and of the benches' input
+drivers is Magic's extraction of the kit's own layout of that cell (its
+devices with their junction areas and the cell's internal wiring, no routing
+between cells), and the wires across the columns are the estimates of
+``cells/sram_core.sp``.
 
 1. Design
 =========
@@ -52,7 +54,7 @@ access in four periods, so the macro runs at 100 MHz.
      - 4.00 x 58.91 um (235.64 um^2)
      - ``layout/column.py``
    * - sequencer
-     - 68 kit cells: 26 flops, 3 latches, 3 clock gates and 25 output buffers
+     - 60 kit cells: 3 flops, 22 latches, 24 output buffers and 11 gates
      - Yosys mapping of ``rtl/lonbit_sequencer.sv``
 
 2. Ports
@@ -129,13 +131,17 @@ and during reset. The edges of an access are given below.
      - precharge and equalize
 
 A read opens its wordline from e0 through a replica of the decoder's address
-path, and the replica column closes it. sae and a write's wordline leave
-latches that open at the falling edge. The figure shows the last read of
-macro_cells' pattern at ss (1.62 V, -40 C), far column.
+path, and the replica column closes it. sae and a write's wordline are
+decoded from a latch that is open while clk is low. The address, we and data
+latches pass their inputs while clk is low ahead of e0 (the data latches for
+a write alone) and close at e0, so the decoder has the address before a
+read's wl_en; outside an access they may follow the inputs in any low phase
+with cs high. The figure shows the last read of macro_cells' pattern at ss
+(1.62 V, -40 C), far column.
 
 .. figure:: access_ss.png
 
-   Read of word 0 at ss on the extracted column (macro_cells at ss, CI run of fe8130b).
+   Read of word 0 at ss on the extracted column (macro_cells at ss, CI run of c01d431).
 
 The read path at each corner is given below, from the five macro_cells runs
 (nominal devices, extracted, replica cells started at q = 1). The wordline
@@ -155,40 +161,40 @@ the decision.
      - Sense enable to output (ns)
      - Smallest split (mV)
    * - tt
-     - 2.44
-     - 1.07
+     - 2.65
+     - 1.33
      - 0.19
-     - 0.64
-     - 0.54
-     - 354.5
-   * - ss
-     - 3.23
-     - 1.65
-     - 0.27
-     - 1.05
-     - 0.88
-     - 260.7
-   * - ff
-     - 2.12
      - 0.85
+     - 0.54
+     - 357.0
+   * - ss
+     - 3.65
+     - 2.23
+     - 0.27
+     - 1.47
+     - 0.89
+     - 262.5
+   * - ff
+     - 2.27
+     - 0.99
      - 0.15
-     - 0.48
-     - 0.39
-     - 449.7
+     - 0.62
+     - 0.38
+     - 451.6
    * - sf
-     - 2.74
-     - 1.27
+     - 2.99
+     - 1.59
      - 0.22
-     - 0.81
+     - 1.06
      - 0.66
-     - 336.1
+     - 355.5
    * - fs
-     - 2.66
-     - 1.35
-     - 0.28
-     - 0.73
+     - 2.92
+     - 1.65
+     - 0.29
+     - 1.00
      - 0.68
-     - 286.9
+     - 291.0
 
 4. Specification rows
 =====================
@@ -215,25 +221,25 @@ corner and supply less four times the largest sigma.
      - macro_cosim
    * - checkerboard_corners, bits read wrong with mismatch
      - 0
-     - 0 in 15 runs (smallest split 135.1 mV, fs sample 1)
+     - 0 in 15 runs (smallest split 255.6 mV, fs sample 2)
      - 5 corners, 3 samples each
      - extracted
      - macro_cosim
    * - access_time
      - at most 4.0 ns
-     - 3.23 ns
+     - 3.65 ns
      - ss
      - extracted
      - macro_cells
    * - access_time_stretch (stretch)
      - at most 3.0 ns
-     - 3.23 ns, missed by 0.23 ns
+     - 3.65 ns, missed by 0.65 ns
      - ss
      - extracted
      - macro_cells
    * - bitline_split
      - at least 0 mV
-     - 260.7 mV
+     - 262.5 mV
      - ss
      - extracted
      - macro_cells
@@ -269,13 +275,13 @@ corner and supply less four times the largest sigma.
      - cell_margins, 30 samples
    * - standby_leakage
      - at most 15 uA
-     - 0.590 uA
+     - 0.551 uA
      - ff, 1.98 V, 105 C
      - extracted
      - standby
    * - energy_per_access
      - at most 6 pJ
-     - 5.35 pJ
+     - 5.53 pJ
      - tt
      - extracted
      - macro_cells
@@ -305,25 +311,25 @@ corner and supply less four times the largest sigma.
      - sequencer_flow
    * - sequencer_setup_slack_slow
      - at least 0 ns
-     - 0.181 ns
+     - 0.083 ns
      - ss_n40C_1v60 Liberty
      - routed
      - sequencer_flow
    * - sequencer_hold_slack_slow
      - at least 0 ns
-     - 0.220 ns
+     - 0.161 ns
      - ss_n40C_1v60 Liberty
      - routed
      - sequencer_flow
    * - sequencer_setup_slack_fast
      - at least 0 ns
-     - 0.973 ns
+     - 0.424 ns
      - ff_n40C_1v95 Liberty
      - routed
      - sequencer_flow
    * - sequencer_hold_slack_fast
      - at least 0 ns
-     - 0.132 ns
+     - 0.054 ns
      - ff_n40C_1v95 Liberty
      - routed
      - sequencer_flow
@@ -341,7 +347,7 @@ corner and supply less four times the largest sigma.
      - cell_margins
    * - goal split_over_offset_sigma
      - at least 6
-     - 15.8 (260.7 mV over 16.5 mV)
+     - 16.0 (262.5 mV over 16.5 mV)
      - split at ss, sigma at ff
      - extracted and schematic
      - macro_cells, sense_offset
@@ -377,7 +383,7 @@ The project's own rows in the same run are given below.
      - row_decoder
    * - decoder_unselected_peak
      - at most 100 mV
-     - 54.8 mV
+     - 0.297 mV
      - ss
      - schematic
      - row_decoder
@@ -487,7 +493,7 @@ model is fitted to sweeps that ``make size-check`` made in the same run.
 .. figure:: margins.png
 
    Cell margins, transistors (mean and 4 sigma of 30 samples, cell_margins
-   rows of CI run of fe8130b) and model (nominal cell, fits of the same run).
+   rows of CI run of c01d431) and model (nominal cell, fits of the same run).
 
 margin_model compares the model's nominal read margin with the transistors'
 at every corner; the largest difference is 2.66 mV, at ss (row
@@ -592,52 +598,52 @@ energy_per_access.
      - Open needed (ns)
      - Array energy (pJ)
    * - tt
-     - 354.5
-     - 347.2
+     - 357.0
+     - 349.7
      - -7.3 (-2.1 %)
      - 14.80, 15.07
-     - 111.9
-     - 0.076
+     - 112.6
+     - 0.077
      - 0.032
-     - 0.62 (11.6 %)
+     - 0.62 (11.2 %)
    * - ss
-     - 260.7
-     - 253.0
-     - -7.8 (-3.0 %)
+     - 262.5
+     - 254.8
+     - -7.7 (-2.9 %)
      - 15.12, 15.44
-     - 91.4
-     - 0.081
+     - 91.9
+     - 0.082
      - 0.039
-     - 0.50 (12.2 %)
+     - 0.50 (11.4 %)
    * - ff
-     - 449.7
-     - 439.0
-     - -10.6 (-2.4 %)
+     - 451.6
+     - 440.6
+     - -11.1 (-2.4 %)
      - 14.63, 14.86
-     - 131.1
-     - 0.074
+     - 131.5
+     - 0.075
      - 0.029
-     - 0.76 (10.5 %)
+     - 0.76 (10.6 %)
    * - sf
-     - 336.1
-     - 328.6
-     - -7.4 (-2.2 %)
+     - 355.5
+     - 346.7
+     - -8.8 (-2.5 %)
      - 14.61, 14.82
-     - 100.6
-     - 0.091
-     - 0.039
-     - 0.50 (11.5 %)
+     - 105.3
+     - 0.096
+     - 0.040
+     - 0.50 (11.1 %)
    * - fs
-     - 286.9
-     - 276.8
-     - -10.1 (-3.5 %)
+     - 291.0
+     - 280.0
+     - -11.0 (-3.8 %)
      - 15.50, 15.85
-     - 88.6
-     - 0.112
-     - 0.052
-     - 0.51 (11.4 %)
+     - 89.4
+     - 0.114
+     - 0.053
+     - 0.51 (11.1 %)
 
-The model lies 2.1 to 3.5 % under the transistors' split at every corner
+The model lies 2.1 to 3.8 % under the transistors' split at every corner
 (design notes, section 7.2). Both are taken over the bench's reads of word 0
 and word 15, which lie at the ends of the column:
 
@@ -650,30 +656,30 @@ and word 15, which lie at the ends of the column:
      - Word 15, transistors (mV)
      - Word 15, model (mV)
    * - tt
-     - 354.5
-     - 347.2
-     - 394.5
-     - 391.1
+     - 357.0
+     - 349.7
+     - 389.9
+     - 387.2
    * - ss
-     - 260.7
-     - 253.0
-     - 296.1
-     - 291.9
+     - 262.5
+     - 254.8
+     - 298.1
+     - 293.5
    * - ff
-     - 449.7
-     - 439.0
-     - 479.7
-     - 476.3
+     - 451.6
+     - 440.6
+     - 483.1
+     - 478.5
    * - sf
-     - 336.1
-     - 328.6
-     - 385.4
-     - 376.1
+     - 355.5
+     - 346.7
+     - 384.9
+     - 380.2
    * - fs
-     - 286.9
-     - 276.8
-     - 320.8
-     - 312.5
+     - 291.0
+     - 280.0
+     - 321.7
+     - 314.6
 
 The model predicts the open time that a split of six offset sigmas needs
 (model_open_needed, against the effective open time the replica column
@@ -686,9 +692,10 @@ energy.
 ========
 
 Standby leakage of the whole macro, clock stopped and averaged over a
-transient after a write, is 0.590 uA at ff, 1.98 V and 105 C (standby, on
-transistors with the extracted column): 0.546 uA in the core and 0.045 uA in
-the kit-cell sequencer. The row allows 15 uA.
+transient after a write, is 0.551 uA at ff, 1.98 V and 105 C (standby, on
+transistors with the extracted column and the sequencer's kit cells
+extracted): 0.505 uA in the core and 0.046 uA in the kit-cell sequencer. The
+row allows 15 uA.
 
 Energy per access is the mean of macro_cells' eight accesses (a
 write-then-read checkerboard on words 0 and 15, both polarities) at 100 MHz.
@@ -703,39 +710,38 @@ It is given below for every corner; the row is set at tt alone.
      - Sequencer share
      - Array, model (pJ)
    * - tt
-     - 5.35
-     - 2.56
-     - 47.9 %
+     - 5.53
+     - 2.57
+     - 46.6 %
      - 0.62
    * - ss
-     - 4.09
-     - 1.94
-     - 47.4 %
+     - 4.38
+     - 2.06
+     - 47.1 %
      - 0.50
    * - ff
-     - 7.22
-     - 3.53
-     - 48.9 %
+     - 7.15
+     - 3.33
+     - 46.6 %
      - 0.76
    * - sf
-     - 4.35
-     - 2.11
-     - 48.4 %
+     - 4.53
+     - 2.13
+     - 47.1 %
      - 0.50
    * - fs
-     - 4.50
-     - 2.13
-     - 47.3 %
+     - 4.63
+     - 2.16
+     - 46.6 %
      - 0.51
 
-At tt the sequencer's kit cells draw 2.56 pJ and the core 2.78 pJ, of which
-the model puts 0.62 pJ in the bitlines' restore and the wordline's charge.
-A scratch copy of a macro_cells run at tt with the write driver's pfet stacks
-and a drive-4 control clock gate (5.91 pJ in all) divided the sequencer's
-share into its flops, latches and clock gates (1.87 pJ), its output buffers
-with the lines they drive (0.57 pJ) and the rest of its logic (0.22 pJ);
-design notes sections 4.5, 4.6 and 6.5 give that and the core's split in
-earlier runs. The aim of 5.4 pJ at tt is met by 0.05 pJ.
+At tt the sequencer's extracted kit cells draw 2.57 pJ and the core
+2.96 pJ, of which the model puts 0.62 pJ in the bitlines' restore and the
+wordline's charge. The clock reaches the sequencer's three flops and its
+middle latch at every edge and its 21 input latches once an access; design
+notes section 7.8 divides the sequencer's energy among its groups of cells
+in a scratch deck of the sequencer alone. Energy per access at tt lies
+0.47 pJ under the 6 pJ row and 0.13 pJ over the plan's aim of 5.4 pJ.
 
 9. Sequencer logic
 ==================
@@ -752,17 +758,20 @@ In the same run sequencer_bench printed failures = 0 and unknown_outputs =
 0, over 308 accesses (161 reads, 147 writes), 5 resets, 304 requests made
 while busy and ignored, 143 reads checked against written words and 3,289
 checks in all. The planted ``tests/faults/start_while_busy.patch`` (busy
-held for one period) fails it.
+set from start alone, so a request two periods after e0 starts another
+access) fails it.
 
 sequencer_flow takes the sequencer through the stock OpenROAD flow on
 sky130hd (``flow/run.sh``; CORNERS = slow fast with the kit's
 ``ss_n40C_1v60`` and ``ff_n40C_1v95`` Liberty, a 5 % derate on cells and
 nets, a 0.05 ns hold margin) and times the routed result with one OpenSTA
-session for each corner. Route violations: 0. Setup and hold slack: 0.181 ns
-and 0.220 ns at the slow corner, 0.973 ns and 0.132 ns at the fast one.
-Every path into and out of the falling-edge latches is listed below at the
-slow corner; each output is due 0.10 ns before the next edge of the kind
-that moves it.
+session for each corner. Route violations: 0. Setup and hold slack: 0.083 ns
+and 0.161 ns at the slow corner, 0.424 ns and 0.054 ns at the fast one; the
+least hold slack at both corners is that of din into the data latches.
+The worst setup path of each group that runs from one clock edge to the
+other is listed below at the slow corner. pre_n and wd_en are due 0.10 ns
+before the next rising edge, sae, addr_q and din_q 0.10 ns before the next
+falling edge, and wl_en before the next edge of the kind that moved it.
 
 .. list-table:: Half-period paths at the slow corner, setup
    :header-rows: 1
@@ -770,24 +779,42 @@ that moves it.
    * - From
      - To
      - Slack (ns)
-   * - read_launch flop
-     - sae latches
-     - 0.405
-   * - write_launch flop
+   * - active flop (pre_n)
+     - middle latch
+     - 0.083
+   * - trailing flop
+     - middle latch
+     - 0.476
+   * - busy flop
+     - the two enable gates
+     - 0.267
+   * - cs and we
+     - the two enable gates
+     - 0.283
+   * - we
      - write latch
-     - 0.406
+     - 0.891
+   * - addr
+     - address latches
+     - 0.932
+   * - din
+     - data latches
+     - 1.157
    * - rst_n
-     - the three latches (recovery)
-     - 1.123
-   * - sae copy latch
+     - the 22 latches (recovery)
+     - 1.127
+   * - middle latch
      - wl_en
-     - 0.554
-   * - sae latch
+     - 0.138
+   * - middle latch
      - sae
-     - 0.963
-   * - write latch
-     - wl_en
-     - 1.040
+     - 0.550
+   * - data latches
+     - din_q
+     - 0.294
+   * - address latches
+     - addr_q
+     - 0.551
 
 The routed sequencer's netlist is not used by the macro benches, which
 simulate the Yosys mapping (``build/rtl/sequencer_cells.sp``), so no macro
@@ -840,20 +867,26 @@ sequencer of section 9 is not placed beside the column.
 11. Open items
 ==============
 
-No row of the specification is open. ``signoff/pending`` holds one row of
-the project's own, the CPU time of the whole CI run (README, section 8). The
-following are met with little room, missed against aims, or not done.
+No row of the specification is open. ``signoff/pending`` holds two rows of
+the plan's own figures: the CPU time of the whole CI run (README, section
+8) and energy per access against the plan's aim of 5.4 pJ. The following
+are met with little room, missed against aims, or not done.
 
-* The stretch access time is 3.23 ns at ss against 3.0 ns, missed by
-  0.23 ns; it gates nothing.
-* Energy per access is 5.35 pJ at tt, 0.05 pJ under the 5.4 pJ aim and
-  0.65 pJ under the 6 pJ row (design notes, section 4.6).
+* The stretch access time is 3.65 ns at ss against 3.0 ns, missed by
+  0.65 ns; it gates nothing. The access time row of 4.0 ns is met by
+  0.35 ns at ss.
+* Energy per access is 5.53 pJ at tt, 0.47 pJ under the 6 pJ row and
+  0.13 pJ over the plan's aim of 5.4 pJ (section 8; design notes,
+  section 7.8).
+* The routed sequencer's least setup slack is 0.083 ns (slow corner, the
+  active flop into the middle latch) and its least hold slack 0.054 ns
+  (fast corner, din into the data latches) (section 9).
 * The read path model's split lies 2 to 4 % under the transistors', and the
   model does not predict the decoder, the sense amplifier's decision or the
   sequencer, so its access time and energy are partial (section 7).
 * The model's write margin sigma from its sensitivities is 15 to 22 % below
   the transistors' (section 6).
-* The whole CI run took 181.7 CPU minutes on this project's host, against
+* The whole CI run took 304.6 CPU minutes on this session's host, against
   at most 180 and an aim of 130 (README, section 8).
 * The routed sequencer is not simulated in the macro benches, and only the
   column is drawn.

@@ -40,7 +40,7 @@ instead (section 4).
     |     |     |   |      |          |
  +--v-----v-----v---v------v----------v--+
  | sequencer (rtl/lonbit_sequencer.sv)    |   Yosys-mapped sky130_fd_sc_hd cells,
- | launch flops, latches, gated registers |   or Icarus through d_cosim
+ | state flops, middle and input latches  |   or Icarus through d_cosim
  +--+--------+-----------+---------------+
     | addr_q | wl_en     | pre_n, wd_en, sae --> sense_driver, din_q[15:0]
  +--v--------v--+     +--v-------------------------------------------+
@@ -90,20 +90,23 @@ ignored until the rising edge four periods later.
 The table gives each binding row of the specification with the figure that the
 named run printed. "Extracted" means that all sixteen columns are Magic's
 capacitance extraction of the drawn column (`build/gds/column.gds`, section
-8), with the decoder, replica column, sense enable driver and kit-cell
-sequencer as transistor netlists and the wires across the columns as the
-estimates of `cells/sram_core.sp`. "Schematic" means the transistor
+8), with the decoder, replica column and sense enable driver as transistor
+netlists, each kit cell of the sequencer and of the benches' input drivers as
+Magic's extraction of the kit's own layout of that cell (its devices with
+their junction areas and the cell's internal wiring, no routing between
+cells), and the wires across the columns as the estimates of
+`cells/sram_core.sp`. "Schematic" means the transistor
 netlists under `cells/`, simulated with junction areas; the cell margins and
 the sense amplifier's offset are measured on the schematic cell and sense
 amplifier, as the specification and the plan set.
 
-Every figure below comes from the `.ci/run` of commit fe8130b on a clean
+Every figure below comes from the `.ci/run` of commit c01d431 on a clean
 clone (`signoff run` on `signoff/lonbit.toml` and `signoff/column.toml`, and
-`make size-check` for the two model lines); the CI run of ea84492, the same
-circuits and benches run four at a time, printed the same figures. The
-previous column gives the figure of the CI run of commit 11d05a5, before the
-write driver, the control clock gate, the stimulus and the read path model
-of design notes sections 1.4, 1.5, 4.6, 7.2 and 7.4 changed. Margins are
+`make size-check` for the two model lines). The previous column gives the
+figure of the CI run of commit fe8130b, which simulated the sequencer's kit
+cells and the benches' input drivers as the kit's plain netlists, before the
+sequencer was rebuilt and the decoder's enable stage widened (design notes,
+sections 7.8 and 7.9). Margins are
 those of the named state q = 0, and the margin goals take the lowest mean
 over every corner and supply less four times the largest sigma. The
 datasheet, `doc/datasheet.rst`, gives every row of the same run.
@@ -113,41 +116,41 @@ datasheet, `doc/datasheet.rst`, gives every row of the same run.
 | checkerboard at typical, bits read wrong | 0 | 0 | 0 | tt | macro_cosim | extracted |
 | checkerboard with mismatch, bits read wrong | 0 | 0 in 15 runs | 0 in 15 runs | 5 corners, 3 samples each | macro_cosim | extracted |
 | address walk (1 << i to word i), bits read wrong | 0 | 0 | 0 | tt | macro_onehot | extracted |
-| read access time | 4.0 ns | 3.23 ns | 3.23 ns | ss | macro_cells | extracted |
-| read access time, stretch | 3.0 ns | 3.23 ns, missed by 0.23 ns | 3.23 ns, missed | ss | macro_cells | extracted |
+| read access time | 4.0 ns | 3.65 ns | 3.23 ns | ss | macro_cells | extracted |
+| read access time, stretch | 3.0 ns | 3.65 ns, missed by 0.65 ns | 3.23 ns, missed | ss | macro_cells | extracted |
 | read margin, mean - 4 sigma | 160 mV min | 378.3 mV (512.7 - 4 x 33.6) | 378.3 mV | mean at sf 1.62 V, sigma at fs 1.62 V | cell_margins, 30 samples | schematic |
 | write margin, mean - 4 sigma | 200 mV min | 422.3 mV (558.5 - 4 x 34.1) | 422.3 mV | mean at fs 1.62 V, sigma at fs 1.98 V | cell_margins, 30 samples | schematic |
-| bitline split over offset sigma | 6 min | 15.8 (260.7 mV over 16.5 mV) | 13.9 | split at ss, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
-| standby leakage | 15 uA | 0.590 uA | 0.657 uA | ff, 1.98 V, 105 C | standby | extracted |
-| energy per access | 6 pJ | 5.35 pJ, sequencer 2.56 pJ (47.9 %) | 5.87 pJ | tt | macro_cells | extracted |
+| bitline split over offset sigma | 6 min | 16.0 (262.5 mV over 16.5 mV) | 15.8 | split at ss, sigma at ff | macro_cells (extracted), sense_offset (schematic) | extracted and schematic |
+| standby leakage | 15 uA | 0.551 uA | 0.590 uA | ff, 1.98 V, 105 C | standby | extracted |
+| energy per access | 6 pJ | 5.53 pJ, sequencer 2.57 pJ (46.6 %) | 5.35 pJ | tt | macro_cells | extracted |
 | model read margin against transistors | 25 mV | 2.66 mV | 2.66 mV | ss | margin_model | model and schematic |
 | sequencer bench, failures and unknown outputs | 0 and 0 | 0 and 0 | 0 and 0 | one run | sequencer_bench | RTL |
 | routed sequencer, violations | 0 | 0 | 0 | one run | sequencer_flow | routed |
-| routed sequencer, setup and hold slack, slow | 0 ns min | 0.181 ns and 0.220 ns | 0.112 ns and 0.221 ns | ss_n40C_1v60 Liberty | sequencer_flow | routed |
-| routed sequencer, setup and hold slack, fast | 0 ns min | 0.973 ns and 0.132 ns | 1.012 ns and 0.140 ns | ff_n40C_1v95 Liberty | sequencer_flow | routed |
+| routed sequencer, setup and hold slack, slow | 0 ns min | 0.083 ns and 0.161 ns | 0.181 ns and 0.220 ns | ss_n40C_1v60 Liberty | sequencer_flow | routed |
+| routed sequencer, setup and hold slack, fast | 0 ns min | 0.424 ns and 0.054 ns | 0.973 ns and 0.132 ns | ff_n40C_1v95 Liberty | sequencer_flow | routed |
 | model read margin, mean - 5 sigma | 185 mV min | 368.4 mV | 368.4 mV | sf 1.62 V | `make size-check` | model |
 | model write margin, mean - 5 sigma | 225 mV min | 412.0 mV | 412.0 mV | fs 1.62 V | `make size-check` | model |
 
 The project's own rows, in the same run: the decoder's highest unselected
-wordline is 54.8 mV at ss (row `decoder_unselected_peak`, at most 100 mV),
-and the one-column write-and-read bench reads word 15 right after writes of
-0 and 1 at all five corners on the extracted column, in both configurations
-(row `column_readback_errors`), while the planted weak write pull-down reads
-it wrong. The 54.8 mV at ss is not a glitch: read from the waveforms of an
-earlier run with the same decoder, wordline 0 is still falling through 55 mV
-at 3.5 ns, when the bench applies the next address, 1.2 ns after wl_en fell.
-All three planted faults of `signoff/lonbit.toml` failed their rows
-(weak_write_pulldown, copied_pull_up on write_margin_mean, start_while_busy
-on sequencer_failures), and short_access_gate failed the column's LVS.
+wordline is 0.297 mV at ss (row `decoder_unselected_peak`, at most 100 mV),
+no wordline is high with wl_en low at any corner (row
+`decoder_idle_wordlines`), and the one-column write-and-read bench reads
+word 15 right after writes of 0 and 1 at all five corners on the extracted
+column, in both configurations (row `column_readback_errors`). All three
+planted faults of `signoff/lonbit.toml` failed their rows
+(weak_write_pulldown: column_readback_errors 2 at ss; copied_pull_up:
+write_margin_mean 182.4 mV at fs 1.62 V; start_while_busy:
+sequencer_failures 632), and short_access_gate failed the column's LVS.
 
-Energy per access at tt is 5.35 pJ, under the 5.4 pJ aim of this work and
-0.65 pJ under the 6 pJ row: the write driver drives through its pull-downs
-alone and the control clock gate, which toggles on every edge, is at drive 2
-(design notes, section 4.6). The smallest split rose at every corner (260.7
-against 228.0 mV at ss) with the write driver's smaller load on the
-bitlines, though it is now judged converged, from the first read after the
-replica cells start at q = 1 (sections 1.5 and 7.4). The access time at ss
-is 3.23 ns, as before.
+Energy per access at tt is 5.53 pJ, 0.47 pJ under the 6 pJ row and 0.13 pJ
+over the plan's aim of 5.4 pJ (architecture, section 8): 2.57 pJ in the
+sequencer's extracted kit cells and 2.96 pJ in the core. The sequencer
+clocks four registers at every edge and its 21 input latches once an access
+(design notes, section 7.8). The access time at ss is 3.65 ns, 0.35 ns under
+the 4.0 ns row: there wl_en leaves the sequencer 1.50 ns after e0 and the
+read wordline's far end rises 2.23 ns after e0. The smallest split is
+262.5 mV at ss, judged from the first read after the replica cells start at
+q = 1 (sections 1.5 and 7.4).
 
 ### Extracted against schematic
 
@@ -177,7 +180,7 @@ stands at 14.7 times the largest offset sigma.
 
 ### Read path at each corner
 
-From the five macro_cells runs of the CI run of fe8130b (nominal devices,
+From the five macro_cells runs of the CI run of c01d431 (nominal devices,
 extracted column, replica cells started at q = 1). e0 to wordline and e1 to
 sense enable are taken at column 15, the far end of the wordline and of sae.
 The wordline's open time is that of its far end. The split is the smallest
@@ -187,11 +190,11 @@ corner it is that of column 15 in a read of word 0.
 
 | corner | access time (ns) | e0 to wordline (ns) | wordline open (ns) | e1 to sense enable (ns) | sense enable to output (ns) | smallest split (mV) | energy per access (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.44 | 1.07 | 0.19 | 0.64 | 0.54 | 354.5 | 5.35 |
-| ss | 3.23 | 1.65 | 0.27 | 1.05 | 0.88 | 260.7 | 4.09 |
-| ff | 2.12 | 0.85 | 0.15 | 0.48 | 0.39 | 449.7 | 7.22 |
-| sf | 2.74 | 1.27 | 0.22 | 0.81 | 0.66 | 336.1 | 4.35 |
-| fs | 2.66 | 1.35 | 0.28 | 0.73 | 0.68 | 286.9 | 4.50 |
+| tt | 2.65 | 1.33 | 0.19 | 0.85 | 0.54 | 357.0 | 5.53 |
+| ss | 3.65 | 2.23 | 0.27 | 1.47 | 0.89 | 262.5 | 4.38 |
+| ff | 2.27 | 0.99 | 0.15 | 0.62 | 0.38 | 451.6 | 7.15 |
+| sf | 2.99 | 1.59 | 0.22 | 1.06 | 0.66 | 355.5 | 4.53 |
+| fs | 2.92 | 1.65 | 0.29 | 1.00 | 0.68 | 291.0 | 4.63 |
 
 The energy row is set at typical alone; the ff figure is at 1.98 V. The
 sense amplifier's offset sigma over 30 samples, the larger of its two common
@@ -203,45 +206,57 @@ and the other columns' load (design notes, section 6.6).
 
 macro_cosim and macro_cells both run the Yosys-mapped kit-cell sequencer.
 The figures are the latest wl_en after e0, the latest sae after e1 and the
-latest addr_q bit after e0, in ns; macro_cosim's range covers its three
-mismatch samples, and at tt also its nominal run. The two benches run different
-access patterns, so addr_q moves on different bits.
+latest addr_q bit from e0 (negative where it settles before e0), in ns;
+macro_cosim's range covers its three mismatch samples, and at tt also its
+nominal run. The two benches run different access patterns, so addr_q moves
+on different bits.
 
 | corner | wl_en, macro_cells | wl_en, macro_cosim | sae, macro_cells | sae, macro_cosim | addr_q, macro_cells | addr_q, macro_cosim | largest difference |
 |---|---|---|---|---|---|---|---|
-| tt | 0.546 | 0.601 to 0.641 | 0.497 | 0.564 to 0.582 | 0.425 | 0.481 to 0.484 | 95 ps (wl_en) |
-| ss | 0.842 | 0.901 to 0.931 | 0.848 | 0.936 to 1.020 | 0.684 | 0.764 to 0.789 | 172 ps (sae) |
-| ff | 0.443 | 0.445 to 0.467 | 0.369 | 0.403 to 0.416 | 0.334 | 0.334 to 0.359 | 47 ps (sae) |
-| sf | 0.630 | 0.714 to 0.731 | 0.634 | 0.691 to 0.744 | 0.521 | 0.587 to 0.592 | 110 ps (sae) |
-| fs | 0.689 | 0.782 to 0.787 | 0.563 | 0.629 to 0.648 | 0.529 | 0.587 to 0.591 | 98 ps (wl_en) |
+| tt | 0.852 | 0.888 to 0.915 | 0.705 | 0.786 to 0.814 | -0.512 | -0.425 to -0.375 | 137 ps (addr_q) |
+| ss | 1.502 | 1.532 to 1.602 | 1.258 | 1.285 to 1.419 | 0.196 | 0.349 to 0.546 | 350 ps (addr_q) |
+| ff | 0.631 | 0.679 to 0.682 | 0.511 | 0.588 to 0.615 | -0.732 | -0.624 to -0.610 | 122 ps (addr_q) |
+| sf | 0.997 | 1.030 to 1.046 | 0.881 | 0.942 to 1.003 | -0.262 | -0.154 to -0.123 | 139 ps (addr_q) |
+| fs | 1.068 | 1.089 to 1.115 | 0.831 | 0.890 to 0.949 | -0.406 | -0.311 to -0.230 | 176 ps (addr_q) |
 
-From the CI run of fe8130b. macro_cells runs nominal devices at a 50 ps step
-limit, and macro_cosim samples mismatch in every device, the sequencer's
-kit cells included, at a 100 ps limit; in a scratch pair of runs of the
-checkerboard at tt with an earlier sequencer, the 100 ps limit moved wl_en
-by +58 ps and sae by +52 ps (0.553 ns to 0.611 ns and 0.481 ns to 0.533 ns),
-which accounts for most of the differences above. Every checkerboard run
-read all 256 bits right; its smallest split was 135.1 mV (fs, first
-sample), against 129.5 mV (ss, first sample) in the CI run of 11d05a5.
+From the CI run of c01d431, with the sequencer's kit cells extracted.
+macro_cells runs nominal devices at a 50 ps step limit, and macro_cosim
+samples mismatch in every device, the sequencer's kit cells included, at a
+100 ps limit; in a scratch pair of runs of the checkerboard at tt with an
+earlier sequencer, the 100 ps limit moved wl_en by +58 ps and sae by +52 ps,
+comparable to the wl_en and sae differences above; the addr_q differences
+were not traced further than the two patterns. The latest
+addr_q bit settles at least 0.985 ns before wl_en rises in every run (ss,
+macro_cosim's second sample). Every checkerboard run read all 256 bits
+right; its smallest split was 255.6 mV (fs, second sample).
 
 ### Sequencer logic
 
-The sequencer keeps the timing table of section 2's ports, but sae and the
-write wordline now leave reset latches (`sky130_fd_sc_hd__dlrtn_1`) that open
-at the falling edge, each fed straight from one rising-edge flop, and cs
-reaches every register through one gate (design notes, section 7.3). The
-logic is judged by two command benches of `signoff/lonbit.toml`, each run
-once; the figures are those of the CI run of fe8130b:
+The sequencer keeps the timing table of section 2's ports. Three flops take
+clk directly: active (e0 to e4, which drives pre_n), trailing (e2 to e6) and
+busy (e0 to e6, which holds off cs for four periods). A middle latch
+(`sky130_fd_sc_hd__dlrtn_1`), open while clk is low, holds e1 to e3, and
+sae, the write wordline and the read wordline's close are decoded from it
+and the write latch, with one input of each output moving at any edge. The
+address, we and data registers are reset latches (`sky130_fd_sc_hd__dlrtp_1`)
+that a gate of clk, busy and cs (and we, for the data) opens while clk is
+low ahead of an access, and that close at e0. The clock thus reaches four
+registers at every edge and the 21 input latches once an access, and no
+clock gate cell is left (design notes, section 7.8). Outside an access, in
+a low phase with cs high, addr_q and din_q may follow the inputs; wl_en and
+wd_en are low then. The logic is judged by two command benches of
+`signoff/lonbit.toml`, each run once; the figures are those of the CI run
+of c01d431:
 
 | row | limit | figure | bench |
 |---|---|---|---|
 | sequencer_failures | 0 | 0 | sequencer_bench |
 | sequencer_unknown_outputs | 0 | 0 | sequencer_bench |
 | sequencer_route_violations | 0 | 0 | sequencer_flow |
-| sequencer_setup_slack_slow | 0 ns min | 0.181 ns | sequencer_flow |
-| sequencer_hold_slack_slow | 0 ns min | 0.220 ns | sequencer_flow |
-| sequencer_setup_slack_fast | 0 ns min | 0.973 ns | sequencer_flow |
-| sequencer_hold_slack_fast | 0 ns min | 0.132 ns | sequencer_flow |
+| sequencer_setup_slack_slow | 0 ns min | 0.083 ns | sequencer_flow |
+| sequencer_hold_slack_slow | 0 ns min | 0.161 ns | sequencer_flow |
+| sequencer_setup_slack_fast | 0 ns min | 0.424 ns | sequencer_flow |
+| sequencer_hold_slack_fast | 0 ns min | 0.054 ns | sequencer_flow |
 
 sequencer_bench (cocotb 2.0.1 on Icarus, seed 1729) runs a reset test and
 308 accesses of random words to random addresses, with idle gaps of one to
@@ -251,28 +266,35 @@ timing table at every clock edge, and every read is evaluated by the
 behavioural array (nominal cells at tt, `build/model/fits.npz` of the same
 run) with the wl_en pulse that the bench measured; any x or z on an output
 after reset counts as an unknown output. The planted
-`tests/faults/start_while_busy.patch` (busy held for one period) fails it.
+`tests/faults/start_while_busy.patch` (busy set from start alone, so a
+request two periods after e0 starts another access) fails it.
 
 sequencer_flow runs the stock OpenROAD flow in `$FLOW_HOME` on sky130hd by
 `flow/run.sh` (CORNERS = slow fast with the kit's `ss_n40C_1v60` and
 `ff_n40C_1v95` Liberty, a 5 % derate on cells and nets, a 0.05 ns hold
 margin), then times the routed sequencer with one OpenSTA session for each
-corner on the flow's own extraction. It lists every path into and out of
-the falling-edge latches with its slack in `half_period.rpt`; at the slow
-corner the flops reach the latches with 0.405 ns to spare and the latches'
-outputs meet their budgets with 0.554 ns (wl_en) and 0.963 ns (sae). Each
-output is due 0.10 ns before the next clock edge of the kind that moves it;
-inputs arrive 0.70 ns after the registers' mean clock arrival, at the
-earliest 0.50 ns at the slow corner and 0.15 ns at the fast one. The flow
-took about 80 CPU seconds (user and system) in a scratch run. The routed sequencer's netlist
+corner on the flow's own extraction. It lists every path that runs from
+one clock edge to the other, into and out of the latches, with its slack in
+`half_period.rpt` (at each corner 50 setup and 45 hold checks from a rising
+to a falling edge, and 22 of each back). At the slow corner the active flop
+reaches the middle latch with 0.083 ns to spare, the run's least setup slack; busy and cs reach the two
+enable gates with 0.267 ns and 0.283 ns, and the middle latch's output
+meets its budget with 0.138 ns (wl_en) and 0.550 ns (sae). The least hold
+slack, 0.161 ns at the slow corner and 0.054 ns at the fast one, is that of
+din into the data latches. pre_n and wd_en are due 0.10 ns before the next
+rising edge; sae, addr_q and din_q 0.10 ns before the next falling edge;
+wl_en before the next edge of the kind that moved it. Inputs arrive 0.70 ns
+after the registers' mean clock arrival, at the earliest 0.50 ns at the slow
+corner and 0.15 ns at the fast one. The flow's stages took 78 CPU seconds
+(user and system, summed from the flow's own log) in the CI run. The routed sequencer's netlist
 is not used by the macro benches, which simulate the Yosys mapping of
 `rtl/synth.tcl` (`build/rtl/sequencer_cells.sp`), so no macro figure
 includes the flow's buffers, resizing or clock tree.
 
 The Icarus smoke test in `tests/test_sequencer.py` still runs in `make
 test`, with eight RTL slips that it must catch, and checks the Yosys
-netlist's structure (latch inputs straight from the launch flops, the
-gates' enables, the outputs' registers).
+netlist's structure (the state registers on clk, the input latches and
+their enables, the gates and registers of the outputs).
 
 ### Behavioural model against the transistors
 
@@ -283,18 +305,18 @@ and for one whose bit differs, integrates the fitted read current under the
 far column's own wordline waveform in each read, and takes each read's
 kickback from a deck of one extracted column started at the model's split and
 driven by the macro's own sense enable in that read (design notes, section
-7.2). In the CI run of fe8130b, at the far column:
+7.2). In the CI run of c01d431, at the far column:
 
 | corner | transistors (mV) | model (mV) | model less transistors | read capacitance (fF) | kickback (mV) |
 |---|---|---|---|---|---|
-| tt | 354.5 | 347.2 | -7.3 mV (-2.1 %) | 14.80 | 111.9 |
-| ss | 260.7 | 253.0 | -7.8 mV (-3.0 %) | 15.12 | 91.4 |
-| ff | 449.7 | 439.0 | -10.6 mV (-2.4 %) | 14.63 | 131.1 |
-| sf | 336.1 | 328.6 | -7.4 mV (-2.2 %) | 14.61 | 100.6 |
-| fs | 286.9 | 276.8 | -10.1 mV (-3.5 %) | 15.50 | 88.6 |
+| tt | 357.0 | 349.7 | -7.3 mV (-2.1 %) | 14.80 | 112.6 |
+| ss | 262.5 | 254.8 | -7.7 mV (-2.9 %) | 15.12 | 91.9 |
+| ff | 451.6 | 440.6 | -11.1 mV (-2.4 %) | 14.63 | 131.5 |
+| sf | 355.5 | 346.7 | -8.8 mV (-2.5 %) | 14.61 | 105.3 |
+| fs | 291.0 | 280.0 | -11.0 mV (-3.8 %) | 15.50 | 89.4 |
 
 The model lies within 10 % of the transistors at every corner, 2 to 4 %
-under them, where the run of 11d05a5 put it 52 to 104 mV (23 to 30 %) above.
+under them.
 The datasheet's section 7 gives the rest of its figures, the word 15 reads
 among them. The model predicts the open time that a split of six offset
 sigmas needs and the array's share of the energy, but not the decoder, the
@@ -304,11 +326,13 @@ or energy.
 ### Open items
 
 Every row of the specification is measured and met. `signoff/pending`,
-which CI prints, holds one row of the project's own: the whole CI run took
-181.7 CPU minutes on this host against the 180 that the plan's section 9
-allows (section 8). The stretch access time (3.23 ns at ss against 3.0 ns)
-is missed and gates nothing, and the other aims of the plan that are missed
-are in section 8.
+which CI prints, holds two rows of the plan's own figures: the whole CI run
+took 304.6 CPU minutes on this session's host against the 180 that the
+plan's section 9 allows (section 8), and energy per access at tt is 5.53 pJ
+against the 5.4 pJ at which the plan's section 8 holds it. The stretch
+access time (3.65 ns at ss against 3.0 ns, missed by 0.65 ns) is missed and
+gates nothing, and the other aims of the plan that are missed are in
+section 8.
 
 ## 4. Crossings
 
@@ -321,32 +345,35 @@ simulate the extracted column; the wires across the columns in the core
 netlist and the column_readback bench's wire loads take a factor of 1.2 with
 ss devices and 0.8 with ff devices in place of the corners' res and cap
 settings, and the extracted column's own capacitors are not scaled. The
-figures below come from one `make crossings -j 5` in the clean clone of
-commit fe8130b after its CI run; the full table is written to
+figures below come from one `make crossings -j 6` in the clean clone of
+commit c01d431 after its CI run, with the sequencer's kit cells and the
+benches' input drivers extracted; the full table is written to
 `build/crossings/crossings.md`.
 
 | point | wires | read margin (mV) | write margin (mV) | decoder delay (ns), unselected peak (mV) | column_readback errors, split (mV) | macro_cells errors, access (ns), split (mV), energy (pJ), model split error |
 |---|---|---|---|---|---|---|
-| ss 105 C 1.62 V | 1.2 | 566.9 | 613.6 | 0.840, 1.84 | 0, 198.6 | 0, 3.02, 334.6, 4.37, -3.1 % |
-| ff 105 C 1.62 V | 0.8 | 541.4 | 664.6 | 0.589, 0.08 | 0, 624.5 | 0, 2.42, 301.6, 4.52, -2.9 % |
-| ff -40 C 1.98 V | 0.8 | 642.4 | 913.6 | 0.400, 0.10 | 0, 1512.0 | 0, 2.09, 360.5, 6.54, -1.5 % |
-| sf -40 C 1.62 V | 1 | 550.0 | 758.6 | 0.832, 0.26 | 0, 431.9 | 0, 3.05, 269.3, 4.06, -1.3 % |
-| fs -40 C 1.62 V | 1 | 597.1 | 579.6 | 0.707, 0.08 | 0, 463.5 | 0, 2.66, 246.6, 4.19, -3.4 % |
-| tt -40 C 1.80 V | 1 | 619.2 | 771.6 | 0.571, 0.18 | 0, 882.8 | 0, 2.46, 322.1, 5.20, -2.0 % |
-| tt 105 C 1.80 V | 1 | 600.1 | 731.6 | 0.588, 0.07 | 0, 652.7 | 0, 2.43, 370.9, 5.59, -2.1 % |
+| ss 105 C 1.62 V | 1.2 | 566.9 | 613.6 | 0.806, 0.21 | 0, 195.5 | 0, 3.40, 337.4, 4.61, -3.0 % |
+| ff 105 C 1.62 V | 0.8 | 541.4 | 664.6 | 0.564, 0.13 | 0, 621.9 | 0, 2.63, 304.1, 4.56, -2.7 % |
+| ff -40 C 1.98 V | 0.8 | 642.4 | 913.6 | 0.387, 0.23 | 0, 1507.4 | 0, 2.23, 357.3, 6.59, -1.5 % |
+| sf -40 C 1.62 V | 1 | 550.0 | 758.6 | 0.841, 0.33 | 0, 431.8 | 0, 3.39, 303.8, 4.35, -1.6 % |
+| fs -40 C 1.62 V | 1 | 597.1 | 579.6 | 0.678, 0.25 | 0, 463.3 | 0, 2.95, 247.5, 4.35, -3.1 % |
+| tt -40 C 1.80 V | 1 | 619.2 | 771.6 | 0.557, 0.30 | 0, 882.3 | 0, 2.67, 341.8, 5.41, -1.9 % |
+| tt 105 C 1.80 V | 1 | 600.1 | 731.6 | 0.562, 0.18 | 0, 648.5 | 0, 2.64, 378.9, 5.71, -2.3 % |
 
 Every block works at every crossing, and every row that signoff judges there
 is met except one: `signoff sim` judges the energy row at every point it
-runs, and at ff -40 C 1.98 V macro_cells gives 6.54 pJ (6.81 pJ in the run of
-2107b6f), so that run exits 1 and `make crossings` with it. The specification
-sets energy at typical and 100 MHz alone, where it is met, so no case was
-added. The sense amplifier's nominal offset is 0 at every point (no mismatch
-in these runs). column_readback's split at ss 105 C is 198.6 mV because its
+runs, and at ff -40 C 1.98 V macro_cells gives 6.59 pJ, so that run exits 1
+and `make crossings` with it (34 of 35 runs passed). The specification sets
+energy at typical and 100 MHz alone, where it is met, so no case was added.
+The sense amplifier's nominal offset is 0 at every point (no mismatch in
+these runs). column_readback's split at ss 105 C is 195.5 mV because its
 fixed 0.17 ns read pulse does not track the corners (design notes, section
-5.3); the macro's replica close gives 334.6 mV there. The read path model
-stays within 3.4 % of the transistors' split at every crossing. The stretch
-access time of 3.0 ns is missed at ss 105 C (3.02 ns) and sf -40 C (3.05 ns),
-as at the ss corner.
+5.3); the macro's replica close gives 337.4 mV there. The read path model
+stays within 3.1 % of the transistors' split at every crossing. The stretch
+access time of 3.0 ns is missed at ss 105 C (3.40 ns) and sf -40 C
+(3.39 ns), as at the ss corner. The make took 27 minutes of wall time and
+98.6 CPU minutes (user and system, as `time` printed them) on this session's
+host, six runs at a time.
 
 ## 5. Margin sampling run
 
@@ -354,8 +381,8 @@ as at the ss corner.
 cells at every corner and at 1.62 V and 1.98 V, each cell with six Vth
 shifts from the kit's mismatch expressions, and judges each set as sign-off
 judges its 30 samples: the lowest mean over the ten points less four times
-the largest sigma. One run on the margin model of the sources of this
-landing (the cell and the model as in commit fe8130b, in its CI clone;
+the largest sigma. One run on the margin model (the cell and the model as
+in commit fe8130b and unchanged since, in its CI clone;
 `make sampling`, 3 processes, 185 CPU seconds for the sets and 1,818 for
 the arrays) printed:
 
@@ -442,77 +469,76 @@ datasheet's plots from a named sign-off run and a named sampling run.
 
 ## 8. Run time
 
-The last `.ci/run`, of commit fe8130b on a clean clone with nothing beside
-it, took 5,677 s (94.6 minutes) of wall time on 8 cores and ended with
-`SIGNOFF PASS column` and `SIGNOFF PASS lonbit`. With no `../shared` beside
-the clone, signoff's lock check had nothing to compare and said so (N/A);
-`signoff run signoff/lonbit.toml --only lock` and the same on
-`signoff/column.toml`, in a clone with the shared folder beside it, passed
-the lock check on the committed limits. `.ci/run` starts itself again under
-`lonbit.bench.runcost total`, which reaps every process under it and counts
-the user and system time of all of them, and `lonbit.bench.runcost watch`
-sampled every ngspice process under sign-off from /proc once a second. The
-run printed:
+The last `.ci/run`, of commit c01d431 on a clean clone with nothing beside
+it, took 9,517 s (158.6 minutes) of wall time on 8 cores of this session's
+host and ended with `SIGNOFF PASS column` and `SIGNOFF PASS lonbit`. With no
+`../shared` beside the clone, signoff's lock check had nothing to compare
+and said so (N/A); `signoff run signoff/lonbit.toml --only lock` and the
+same on `signoff/column.toml`, in a clone with the shared folder beside it,
+passed the lock check on the committed limits. `.ci/run` starts itself again
+under `lonbit.bench.runcost total`, which reaps every process under it and
+counts the user and system time of all of them, and `lonbit.bench.runcost
+watch` sampled every ngspice process under sign-off from /proc once a
+second. The run printed:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 112.3 | 2.64 |
-| macro_cells | 21 | 24.9 | 2.63 |
-| macro_onehot | 1 | 9.1 | 2.12 |
-| sense_offset | 150 | 5.4 | 0.05 |
-| standby | 1 | 2.5 | 2.63 |
-| column_readback | 10 | 2.2 | 0.33 |
-| cell_margins | 235 | 1.6 | 0.03 |
-| cell_margins (fault) | 234 | 1.6 | 0.03 |
-| column_readback (fault) | 5 | 1.2 | 0.33 |
-| row_decoder | 5 | 0.3 | 0.24 |
-| margin_model | 13 | 0.1 | 0.03 |
-| all | 691 | 161.3 | |
+| macro_cosim | 16 | 179.4 | 2.48 |
+| macro_cells | 22 | 36.6 | 2.48 |
+| macro_onehot | 1 | 16.6 | 2.13 |
+| sense_offset | 150 | 11.1 | 0.05 |
+| cell_margins | 300 | 6.3 | 0.03 |
+| column_readback | 10 | 5.9 | 0.33 |
+| cell_margins (fault) | 300 | 5.7 | 0.03 |
+| column_readback (fault) | 5 | 2.9 | 0.33 |
+| standby | 1 | 1.5 | 2.47 |
+| row_decoder | 5 | 1.1 | 0.24 |
+| margin_model | 12 | 0.2 | 0.03 |
+| all | 822 | 267.2 | |
 
-The whole run took 181.7 CPU minutes over every process (10,752.9 s of user and 146.4 s of system time), so on a 2-core machine it takes at least 90.8 minutes.
+The whole run took 304.6 CPU minutes over every process (18,017.2 s of user and 256.7 s of system time), so on a 2-core machine it takes at least 152.3 minutes.
 
-A process that ends between two samples is not seen: cell_margins made 300
-runs and the sampler saw 235, so its CPU time here is low by the unseen
-runs, each under a second. macro_cells' count holds its five macro runs and
-the short ngspice runs of its read path post (two sweeps, the capacitance
-deck and the sense deck at each corner). The 20.4 CPU minutes that the
-sampler did not see went to the build, `make size-check` and `make test`,
-the OpenROAD flow and the cocotb bench (each twice, once for its planted
-fault), signoff's DRC, LVS and extraction, signoff and the posts themselves,
-and the short runs that ended between samples.
+macro_cells' count holds its five macro runs and the short ngspice runs of
+its read path post (two sweeps, the capacitance deck and the sense deck at
+each corner). The 37.4 CPU minutes that the sampler did not see went to the
+build, `make size-check` and `make test`, the OpenROAD flow and the cocotb
+bench (each twice, once for its planted fault), signoff's DRC, LVS and
+extraction, the kit cells' extraction, signoff and the posts themselves, and
+any short run that ended between two samples.
 
-The CI run of ea84492, the same circuits and benches with sign-off four runs
-at a time, took 190.2 CPU minutes and 3,532 s of wall time; its checkerboard
-runs took 120.2 CPU minutes, 7.5 a run. The clean-clone run of cad6b82 took
-about 380 CPU minutes on the host of the design review, about as fast as this
-one (one checkerboard run at tt: 16.7 CPU minutes there, 15.9 here with about
-seven runs at once). The levers between them, each measured side by side and
-each kept or dropped with its figures, are in the design notes, section 1.4:
-bench sources that set no breakpoints, both nodes of each bistable held, no
-`.ic` on array cells that a pattern writes before it reads them, fine steps
-only around each read of macro_cells, a write driver and a control clock gate
-with fewer devices, and two sign-off runs at a time.
+This session's host is slower than the host of the earlier runs: benches
+whose circuits have not changed since the CI run of fe8130b took 2.1 times
+the CPU time here (sense_offset, 150 runs, 11.1 against 5.4 minutes) and
+2.7 times (column_readback, 10 runs, 5.9 against 2.2 minutes). On the
+earlier host the CI run of affd6d4, with the sequencer's kit cells extracted
+and the rebuilt sequencer, took 201.3 CPU minutes (macro_cosim 120.0,
+macro_cells 35.3), against 181.7 for fe8130b with the kit's plain netlists.
+The levers taken before, each measured side by side and each kept or
+dropped with its figures, are in the design notes, section 1.4: bench
+sources that set no breakpoints, both nodes of each bistable held, no `.ic`
+on array cells that a pattern writes before it reads them, fine steps only
+around each read of macro_cells, a write driver with fewer devices, and two
+sign-off runs at a time.
 
 Against the plan (architecture, section 9) and the 120 minutes that CI has
 on a machine of two cores:
 
 | target | plan | this run | status |
 |---|---|---|---|
-| CPU time of the whole run, this host | at most 180 min, aim 130 min | 181.7 min | missed by 1.7 min; aim missed by 51.7 min |
-| 2 cores as fast as this host | 120 min | at least 90.8 min by CPU time over 2 cores, with sign-off two runs at a time as there | met by that bound, not tried on 2 cores |
-| 2 cores 1.7 times slower than this host | 120 min | at least 154 min by the same bound | missed |
-| wall time on 8 cores | 45 min | 94.6 min | missed: sign-off runs two at a time |
-| memory held by simulations | 20 GB at any moment | at most two macro runs at once, 2 x 2.64 GiB, a bound from the per-run peaks | met |
+| CPU time of the whole run, this host | at most 180 min, aim 130 min | 304.6 min | missed by 124.6 min; 201.3 min on the earlier host, missed by 21.3 min |
+| 2 cores as fast as this host | 120 min | at least 152.3 min by CPU time over 2 cores | missed by that bound, not tried on 2 cores |
+| 2 cores 1.7 times slower than this host | 120 min | at least 259 min by the same bound | missed |
+| wall time on 8 cores | 45 min | 158.6 min | missed: sign-off runs two at a time |
+| memory held by simulations | 20 GB at any moment | at most two macro runs at once, 2 x 2.48 GiB, a bound from the per-run peaks | met |
 
-The sixteen checkerboard runs are 62 % of the whole run, at 3,345
+The sixteen checkerboard runs are 59 % of the whole run, at 3,304 to 3,443
 time points each, nearly all of them set by the 100 ps step limit; a 200 ps
 limit broke the kit-cell sequencer's address registers (design notes,
-section 1.4), and every device of the macro is evaluated at every point.
-The whole run misses the 180 minutes by 1.7 (0.9 %), and the 130-minute
-aim, which a 2-core machine 1.7 times slower would need, is not reached.
-Levers not yet taken: macro_onehot co-simulates the RTL sequencer, and its
-run takes 6,927 time points against the checkerboard's 3,345 over the same
-325 ns (9.1 CPU minutes for one run), and where the extra points fall was
+section 1.4), and every device of the macro, each extracted kit cell's
+devices and capacitors among them, is evaluated at every point. Levers not
+yet taken: macro_onehot co-simulates the RTL sequencer, and its run takes
+7,384 time points against the checkerboard's 3,366 at tt over the same
+325 ns (16.6 CPU minutes for one run), and where the extra points fall was
 not traced; and each macro run loads the kit's 48 binned model cards for
 every device (design notes, section 1.3).
 
@@ -556,7 +582,7 @@ access gates drawn 0.15 um long, fails its LVS.
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the generated core netlist |
 | `layout/` | the gdstk script of the column: the frame and rule values, one file for each block, the column, and the PNG renderer |
-| `rtl/` | the sequencer, its clock gate and its co-simulation wrapper |
+| `rtl/` | the sequencer and its co-simulation wrapper |
 | `tb/` | ngspice testbenches, the sequencer's cocotb bench, and in `tb/include/` their harness and generated stimulus |
 | `lonbit/model/` | the margin model: alpha-power fits, KCL solves, mismatch, sizing, the behavioural array, its read path and the sampling run |
 | `lonbit/bench/` | the bench measurements and command benches that signoff runs |
