@@ -72,7 +72,20 @@ a write, so a write keeps its full wordline.
 
 The macro samples its inputs at the rising clock edge that starts an access
 (e0). Any rising edge with cs high while the macro is idle is e0, and cs is
-ignored until the rising edge four periods later.
+ignored until the rising edge four periods later. No setup or hold time of
+cs, we, addr or din at the clk pin is given: no run of the project measures
+one. cs reaches the state flops, which take clk directly, but the address,
+we and data latches close a gate delay after the rising clk at the pin, when
+their enable gate turns (`nor3b_2` for addr and we, `and4bb_4` for din), and
+until then a change at one of those inputs reaches its latch. Inputs driven
+by a register on the same clk edge with nothing between therefore change
+before the latches close, and at the slow and the fast corner they are
+written in place of the access's data. The project's benches move the
+inputs at the falling edge ahead of e0 and hold them for nearly a whole
+access, so none of them tries the hold side. The routed sequencer's timing
+(section 3, sequencer_flow) takes inputs that change at the earliest
+0.50 ns (slow) and 0.15 ns (fast) after its registers' mean clock arrival
+behind the flow's clock tree, which is not the macro's clk pin.
 
 | port | direction | description |
 |---|---|---|
