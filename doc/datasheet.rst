@@ -70,11 +70,12 @@ their enable gate turns (``nor3b_2`` for addr and we, ``and4bb_4`` for din),
 and until then a change at one of those inputs reaches its latch. Inputs
 driven by a register on the same clk edge with nothing between therefore
 change before the latches close, and at the slow and the fast corner they
-are written in place of the access's data. The project's benches move the
-inputs at the falling edge ahead of e0 and hold them for nearly a whole
-access, so none of them tries the hold side. The routed sequencer's timing
-(section 9) takes inputs that change at the earliest 0.50 ns (slow) and
-0.15 ns (fast) after its registers' mean clock arrival behind the flow's
+are written in place of the access's data (seen in runs outside the
+project's benches, with one dfxtp_1 register per pin). The project's benches
+move the inputs at the falling edge ahead of e0 and hold them for nearly a
+whole access, so none of them tries the hold side. The routed sequencer's
+timing (section 9) takes inputs that change at the earliest 0.50 ns (slow)
+and 0.15 ns (fast) after its registers' mean clock arrival behind the flow's
 clock tree, which is not the macro's clk pin.
 
 .. list-table:: Ports
@@ -147,10 +148,10 @@ A read opens its wordline from e0 through a replica of the decoder's address
 path, and the replica column closes it. sae and a write's wordline are
 decoded from a latch that is open while clk is low. The address, we and data
 latches pass their inputs while clk is low ahead of e0 (the data latches for
-a write alone) and close at e0, so the decoder has the address before a
-read's wl_en; outside an access they may follow the inputs in any low phase
-with cs high. The figure shows the last read of macro_cells' pattern at ss
-(1.62 V, -40 C), far column.
+a write alone) and close a gate delay after e0 (section 2), so the decoder
+has the address before a read's wl_en; outside an access they may follow the
+inputs in any low phase with cs high. The figure shows the last read of
+macro_cells' pattern at ss (1.62 V, -40 C), far column.
 
 .. figure:: access_ss.png
 

@@ -80,12 +80,12 @@ their enable gate turns (`nor3b_2` for addr and we, `and4bb_4` for din), and
 until then a change at one of those inputs reaches its latch. Inputs driven
 by a register on the same clk edge with nothing between therefore change
 before the latches close, and at the slow and the fast corner they are
-written in place of the access's data. The project's benches move the
+written in place of the access's data (seen in runs outside the project's
+benches, with one dfxtp_1 register per pin). The project's benches move the
 inputs at the falling edge ahead of e0 and hold them for nearly a whole
-access, so none of them tries the hold side. The routed sequencer's timing
-(section 3, sequencer_flow) takes inputs that change at the earliest
-0.50 ns (slow) and 0.15 ns (fast) after its registers' mean clock arrival
-behind the flow's clock tree, which is not the macro's clk pin.
+access, so none of them tries the hold side. The routed sequencer's input
+budget (section 3, sequencer_flow) counts from its registers' mean clock
+arrival behind the flow's clock tree, not from the macro's clk pin.
 
 | port | direction | description |
 |---|---|---|
@@ -237,11 +237,12 @@ macro_cells runs nominal devices at a 50 ps step limit, and macro_cosim
 samples mismatch in every device, the sequencer's kit cells included, at a
 100 ps limit; in a scratch pair of runs of the checkerboard at tt with an
 earlier sequencer, the 100 ps limit moved wl_en by +58 ps and sae by +52 ps,
-comparable to the wl_en and sae differences above; the addr_q differences
-were not traced further than the two patterns. The latest
-addr_q bit settles at least 0.985 ns before wl_en rises in every run (ss,
-macro_cosim's second sample). Every checkerboard run read all 256 bits
-right; its smallest split was 255.6 mV (fs, second sample).
+part of the differences above (21 to 100 ps for wl_en, 27 to 161 ps for
+sae); the rest, and the addr_q differences, were not traced further than the
+two patterns. The latest addr_q bit settles at least 0.985 ns before wl_en
+rises in every run (ss, macro_cosim's second sample). Every checkerboard run
+read all 256 bits right; its smallest split was 255.6 mV (fs, second
+sample).
 
 ### Sequencer logic
 
@@ -251,15 +252,15 @@ busy (e0 to e6, which holds off cs for four periods). A middle latch
 (`sky130_fd_sc_hd__dlrtn_1`), open while clk is low, holds e1 to e3, and
 sae, the write wordline and the read wordline's close are decoded from it
 and the write latch, with one input of each output moving at any edge. The
-address, we and data registers are reset latches (`sky130_fd_sc_hd__dlrtp_1`)
-that a gate of clk, busy and cs (and we, for the data) opens while clk is
-low ahead of an access, and that close at e0. The clock thus reaches four
-registers at every edge and the 21 input latches once an access, and no
-clock gate cell is left (design notes, section 7.8). Outside an access, in
-a low phase with cs high, addr_q and din_q may follow the inputs; wl_en and
-wd_en are low then. The logic is judged by two command benches of
-`signoff/lonbit.toml`, each run once; the figures are those of the CI run
-of c01d431:
+address, we and data registers are reset latches
+(`sky130_fd_sc_hd__dlrtp_1`) that a gate of clk, busy and cs (and we, for
+the data) opens while clk is low ahead of an access, and that close a gate
+delay after e0 (section 2). The clock thus reaches four registers at every
+edge and the 21 input latches once an access, and no clock gate cell is left
+(design notes, section 7.8). Outside an access, in a low phase with cs high,
+addr_q and din_q may follow the inputs; wl_en and wd_en are low then. The
+logic is judged by two command benches of `signoff/lonbit.toml`, each run
+once; the figures are those of the CI run of c01d431:
 
 | row | limit | figure | bench |
 |---|---|---|---|
@@ -286,23 +287,24 @@ sequencer_flow runs the stock OpenROAD flow in `$FLOW_HOME` on sky130hd by
 `flow/run.sh` (CORNERS = slow fast with the kit's `ss_n40C_1v60` and
 `ff_n40C_1v95` Liberty, a 5 % derate on cells and nets, a 0.05 ns hold
 margin), then times the routed sequencer with one OpenSTA session for each
-corner on the flow's own extraction. It lists every path that runs from
-one clock edge to the other, into and out of the latches, with its slack in
+corner on the flow's own extraction. It lists every path that runs from one
+clock edge to the other, into and out of the latches, with its slack in
 `half_period.rpt` (at each corner 50 setup and 45 hold checks from a rising
 to a falling edge, and 22 of each back). At the slow corner the active flop
-reaches the middle latch with 0.083 ns to spare, the run's least setup slack; busy and cs reach the two
-enable gates with 0.267 ns and 0.283 ns, and the middle latch's output
-meets its budget with 0.138 ns (wl_en) and 0.550 ns (sae). The least hold
-slack, 0.161 ns at the slow corner and 0.054 ns at the fast one, is that of
-din into the data latches. pre_n and wd_en are due 0.10 ns before the next
-rising edge; sae, addr_q and din_q 0.10 ns before the next falling edge;
-wl_en before the next edge of the kind that moved it. Inputs arrive 0.70 ns
-after the registers' mean clock arrival, at the earliest 0.50 ns at the slow
-corner and 0.15 ns at the fast one. The flow's stages took 78 CPU seconds
-(user and system, summed from the flow's own log) in the CI run. The routed sequencer's netlist
-is not used by the macro benches, which simulate the Yosys mapping of
-`rtl/synth.tcl` (`build/rtl/sequencer_cells.sp`), so no macro figure
-includes the flow's buffers, resizing or clock tree.
+reaches the middle latch with 0.083 ns to spare, the run's least setup
+slack; busy and cs reach the two enable gates with 0.267 ns and 0.283 ns,
+and the middle latch's output meets its budget with 0.138 ns (wl_en) and
+0.550 ns (sae). The least hold slack, 0.161 ns at the slow corner and 0.054
+ns at the fast one, is that of din into the data latches. pre_n and wd_en
+are due 0.10 ns before the next rising edge; sae, addr_q and din_q 0.10 ns
+before the next falling edge; wl_en before the next edge of the kind that
+moved it. Inputs arrive 0.70 ns after the registers' mean clock arrival, at
+the earliest 0.50 ns at the slow corner and 0.15 ns at the fast one. The
+flow's stages took 78 CPU seconds (user and system, summed from the flow's
+own log) in the CI run. The routed sequencer's netlist is not used by the
+macro benches, which simulate the Yosys mapping of `rtl/synth.tcl`
+(`build/rtl/sequencer_cells.sp`), so no macro figure includes the flow's
+buffers, resizing or clock tree.
 
 The Icarus smoke test in `tests/test_sequencer.py` still runs in `make
 test`, with eight RTL slips that it must catch, and checks the Yosys
