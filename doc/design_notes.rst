@@ -202,8 +202,10 @@ own copy of the kit's 48 binned model cards (section 1.3).
 
 The write driver and the control clock gate of section 4.6 also took
 devices out of every macro run. The step limits of section 1.2 (100 ps for
-macro_cosim and macro_onehot, 50 ps for macro_cells) stand. The README's
-cost table gives the whole CI run's CPU time with these levers in.
+macro_cosim and macro_onehot, 50 ps for macro_cells) stand. Bypass was
+tried again, and kept for the two benches that judge bits read alone, once
+the sequencer's kit cells were extracted (section 1.6). The README's cost
+table gives the whole CI run's CPU time with these levers in.
 
 1.5 Convergence of the smallest split
 -------------------------------------
@@ -273,6 +275,78 @@ tt: 360.63 mV against 354.52 mV at 40 ps and 350.88 mV at 20 ps). With
 them the bitline's fall under the wordline pulse ran at the 50 ps step; where
 in the read the difference arose was not read from the waveforms. The
 benches keep 40 ps marks from 0.7 ns to 3.1 ns after each read's e0.
+
+1.6 CI over its two hours with the kit cells extracted
+-------------------------------------------------------
+
+With the sequencer's and the bench drivers' kit cells extracted (section
+7.8) the landing CI of the tree of c01d431 stopped at its 7,200 s limit,
+inside lonbit's sign-off, after 14,563 CPU seconds on its two cores. The
+same tree's clean-clone run on this project's host had taken 304.6 CPU
+minutes and 9,517 s, of which the sixteen checkerboard runs were 179.4 and
+macro_onehot 16.6 minutes. A run of macro_cosim at tt spends 79 % of its
+analysis loading the devices, 28 s expanding the netlist and about 50 s in
+its operating point.
+
+Each change below was measured on scratch copies of the sign-off run's deck
+at tt, five side by side, from ngspice's own counts (``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Analysis (s)
+     - Smallest split (mV)
+     - Kept
+   * - 100 ps limit, every device evaluated (as before)
+     - 21,412
+     - 651
+     - 329.3
+     - \-
+   * - bypass
+     - 21,337
+     - 542
+     - 315.5
+     - yes, for macro_cosim and macro_onehot
+   * - 200 ps limit
+     - 16,996
+     - 491
+     - 252.8
+     - no
+   * - 150 ps limit and bypass
+     - 18,163
+     - 442
+     - 210.2
+     - no: at ff sense enable and the latch's decision fell in one time
+       step in all three samples, and the post refused each run (no latch
+       decision after sense enable)
+   * - 200 ps limit and bypass
+     - 17,456
+     - 422
+     - 123.4
+     - no, as the 150 ps limit
+
+Every run above read every bit right at tt. The split that macro_cosim
+prints is judged by no row; the 150 and 200 ps limits sample the dip after
+sense enable coarsely (section 1.5) and it moved by up to 60 %, where bypass
+moved it by 4 % and wl_en by 2 ps. macro_cells, whose timing, energy and
+split figures are judged, keeps full evaluation. ``.option noopiter``, which
+goes straight to gmin stepping, gave the same operating point in 24 s
+against 52 s at tt, where direct Newton fails; at ff and sf the logs show
+no gmin stepping, so direct Newton converged there and noopiter would only
+change the method. It is not used.
+
+macro_onehot co-simulates the RTL through d_cosim, and ngspice lowers trtol
+from 7 to 1 for the whole circuit when an XSPICE device is present
+("Reducing trtol to 1 for xspice 'A' devices" in its log) unless the
+control variable xtrtol is set. With the 150 ps limit and bypass its run
+took 7,056 time points and 1,027 CPU s at tt under trtol 1, and 3,711 points
+and 500 s with ``set xtrtol=7``, both reading every bit right. The deck now
+sets xtrtol to the 7 of every other bench, at the 100 ps limit.
+
+The tests now run beside sign-off in ``.ci/run``, where alone they held
+one of two cores for about four and a half minutes.
 
 2. Sequencer
 ============

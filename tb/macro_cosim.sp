@@ -28,9 +28,17 @@ Xsequencer clk rst_n cs we a0 a1 a2 a3
 * Run
 * ----------------------------------------------------------------------------
 * The step limit is 100 ps, where macro_cells keeps 50 ps for its timing and
-* energy figures. This bench judges bits read, and at 100 ps a scratch run of
-* the checkerboard at tt read every bit right in 20 % less CPU time, its
-* smallest split 315.5 mV against 291.4 mV at 50 ps.
+* energy figures, and a device whose terminal voltages moved less than the
+* tolerances since its last evaluation is not evaluated again (bypass), which
+* macro_cells does not use either. This bench judges bits read. Five copies of
+* this run at tt side by side: 651 s of analysis with every device evaluated,
+* 542 s with bypass, both reading every bit right; the smallest split went
+* from 329.3 to 315.5 mV and wl_en from 0.915 to 0.917 ns after e0. A 150 ps
+* limit with bypass took 442 s at tt, but at ff sense enable and the latch's
+* decision fell in one time step, and the post could not order them (design
+* notes, section 1.6).
+
+.option bypass=1
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)

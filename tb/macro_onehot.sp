@@ -24,12 +24,18 @@ Xsequencer clk rst_n cs we a0 a1 a2 a3
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The step limit is 100 ps, where macro_cells keeps 50 ps for its timing and
-* energy figures. This bench judges bits read, and at 100 ps a scratch run of
-* the checkerboard at tt read every bit right in 20 % less CPU time, its
-* smallest split 315.5 mV against 291.4 mV at 50 ps.
+* The step limit and device bypass are macro_cosim's, whose deck gives the
+* runs behind them; this bench judges bits read too. With an XSPICE device in
+* the circuit ngspice lowers trtol from 7 to 1 unless xtrtol is set, and the
+* run then took 7,056 time points at tt against 3,711 with xtrtol = 7 (150 ps
+* limit and bypass in both, each reading every bit right), so the control
+* section sets it back to the 7 of every other bench (design notes, section
+* 1.6).
+
+.option bypass=1
 
 .control
+set xtrtol=7
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 save v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 save v(dout12) v(dout13) v(dout14) v(dout15) v(xcore.bl0) v(xcore.bl1)
