@@ -8,9 +8,11 @@ lonbit 16 x 16 SRAM macro, SKY130
 
 Every figure in this datasheet names the run that made it and whether it comes
 from the margin model, the schematic or the extracted layout. Unless a line
-says otherwise, the run is the clean-clone ``.ci/run`` of commit c01d431
+says otherwise, the run is the clean-clone ``.ci/run`` of commit 95b404e
 (``signoff run`` on ``signoff/lonbit.toml`` and ``signoff/column.toml``, and
-``make size-check`` for the model's sizing figures). "Extracted" means that
+``make size-check`` for the model's sizing figures), whose figures outside
+macro_cosim and macro_onehot equal those of the run of c01d431, from which
+the plots were drawn. "Extracted" means that
 all sixteen columns of the macro are Magic's capacitance extraction of the
 drawn column; the decoder, the replica column, and the sense enable driver are
 transistor netlists, each kit cell of the sequencer and of the benches' input
@@ -235,7 +237,7 @@ corner and supply less four times the largest sigma.
      - macro_cosim
    * - checkerboard_corners, bits read wrong with mismatch
      - 0
-     - 0 in 15 runs (smallest split 255.6 mV, fs sample 2)
+     - 0 in 15 runs (smallest split 221.3 mV, fs sample 2)
      - 5 corners, 3 samples each
      - extracted
      - macro_cosim
@@ -900,7 +902,7 @@ are met with little room, missed against aims, or not done.
   sequencer, so its access time and energy are partial (section 7).
 * The model's write margin sigma from its sensitivities is 15 to 22 % below
   the transistors' (section 6).
-* The whole CI run took 304.6 CPU minutes on this session's host, against
+* The whole CI run took 291.7 CPU minutes on this session's host, against
   at most 180 and an aim of 130 (README, section 8).
 * The routed sequencer is not simulated in the macro benches, and only the
   column is drawn.

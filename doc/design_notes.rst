@@ -280,13 +280,13 @@ benches keep 40 ps marks from 0.7 ns to 3.1 ns after each read's e0.
 -------------------------------------------------------
 
 With the sequencer's and the bench drivers' kit cells extracted (section
-7.8) the landing CI of the tree of c01d431 stopped at its 7,200 s limit,
-inside lonbit's sign-off, after 14,563 CPU seconds on its two cores. The
-same tree's clean-clone run on this project's host had taken 304.6 CPU
-minutes and 9,517 s, of which the sixteen checkerboard runs were 179.4 and
-macro_onehot 16.6 minutes. A run of macro_cosim at tt spends 79 % of its
-analysis loading the devices, 28 s expanding the netlist and about 50 s in
-its operating point.
+7.8) the landing CI of commit 0250b29 (the circuits of c01d431) stopped at
+its 7,200 s limit, inside lonbit's sign-off, after 14,563 CPU seconds on its
+two cores. The clean-clone run of c01d431 on this project's host had taken
+304.6 CPU minutes and 9,517 s, of which the sixteen checkerboard runs were
+179.4 and macro_onehot 16.6 minutes. A scratch copy of the macro_cosim run
+at tt spent 79 % of its analysis loading the devices, 28 s expanding the
+netlist and about 50 s in its operating point.
 
 Each change below was measured on scratch copies of the sign-off run's deck
 at tt, five side by side, from ngspice's own counts (``rusage all``):
@@ -346,7 +346,18 @@ and 500 s with ``set xtrtol=7``, both reading every bit right. The deck now
 sets xtrtol to the 7 of every other bench, at the 100 ps limit.
 
 The tests now run beside sign-off in ``.ci/run``, where alone they held
-one of two cores for about four and a half minutes.
+one of two cores for about four and a half minutes. A fitted Jacobian for
+the size check's alpha-power fits, tried on a scratch tree, moved the worst
+write margin from 412.0 to 411.9 mV, and one pfet fit's lam, a value near
+zero, by about 190 times itself. Its size check took 810 CPU s against 1,181 s for the committed
+fits, the two under different loads of the machine; it was dropped.
+
+The clean-clone CI run of 95b404e on this host passed both configurations
+in 8,602 s and 291.7 CPU minutes, against 9,517 s and 304.6 for c01d431:
+macro_cosim 154.5 against 179.4 CPU minutes, macro_onehot 7.9 against 16.6,
+with every one of the sixteen checkerboard runs reading all 256 bits right.
+The benches that did not change took 16 to 30 % more CPU time than in the
+run of c01d431, with the same figures, so the host was slower in this run.
 
 2. Sequencer
 ============

@@ -113,9 +113,11 @@ netlists under `cells/`, simulated with junction areas; the cell margins and
 the sense amplifier's offset are measured on the schematic cell and sense
 amplifier, as the specification and the plan set.
 
-Every figure below comes from the `.ci/run` of commit c01d431 on a clean
+Every figure below comes from the `.ci/run` of commit 95b404e on a clean
 clone (`signoff run` on `signoff/lonbit.toml` and `signoff/column.toml`, and
-`make size-check` for the two model lines). The previous column gives the
+`make size-check` for the two model lines); outside macro_cosim and
+macro_onehot, whose solver settings changed (design notes, section 1.6),
+each equals that of the CI run of c01d431. The previous column gives the
 figure of the CI run of commit fe8130b, which simulated the sequencer's kit
 cells and the benches' input drivers as the kit's plain netlists, before the
 sequencer was rebuilt and the decoder's enable stage widened (design notes,
@@ -193,7 +195,7 @@ stands at 14.7 times the largest offset sigma.
 
 ### Read path at each corner
 
-From the five macro_cells runs of the CI run of c01d431 (nominal devices,
+From the five macro_cells runs of the CI run of 95b404e (nominal devices,
 extracted column, replica cells started at q = 1). e0 to wordline and e1 to
 sense enable are taken at column 15, the far end of the wordline and of sae.
 The wordline's open time is that of its far end. The split is the smallest
@@ -226,23 +228,25 @@ on different bits.
 
 | corner | wl_en, macro_cells | wl_en, macro_cosim | sae, macro_cells | sae, macro_cosim | addr_q, macro_cells | addr_q, macro_cosim | largest difference |
 |---|---|---|---|---|---|---|---|
-| tt | 0.852 | 0.888 to 0.915 | 0.705 | 0.786 to 0.814 | -0.512 | -0.425 to -0.375 | 137 ps (addr_q) |
-| ss | 1.502 | 1.532 to 1.602 | 1.258 | 1.285 to 1.419 | 0.196 | 0.349 to 0.546 | 350 ps (addr_q) |
-| ff | 0.631 | 0.679 to 0.682 | 0.511 | 0.588 to 0.615 | -0.732 | -0.624 to -0.610 | 122 ps (addr_q) |
-| sf | 0.997 | 1.030 to 1.046 | 0.881 | 0.942 to 1.003 | -0.262 | -0.154 to -0.123 | 139 ps (addr_q) |
-| fs | 1.068 | 1.089 to 1.115 | 0.831 | 0.890 to 0.949 | -0.406 | -0.311 to -0.230 | 176 ps (addr_q) |
+| tt | 0.852 | 0.890 to 0.917 | 0.705 | 0.785 to 0.820 | -0.512 | -0.426 to -0.380 | 132 ps (addr_q) |
+| ss | 1.502 | 1.533 to 1.585 | 1.258 | 1.296 to 1.422 | 0.196 | 0.350 to 0.580 | 384 ps (addr_q) |
+| ff | 0.631 | 0.680 to 0.684 | 0.511 | 0.596 to 0.614 | -0.732 | -0.624 to -0.607 | 125 ps (addr_q) |
+| sf | 0.997 | 1.029 to 1.048 | 0.881 | 0.938 to 1.003 | -0.262 | -0.154 to -0.123 | 139 ps (addr_q) |
+| fs | 1.068 | 1.086 to 1.118 | 0.831 | 0.896 to 0.947 | -0.406 | -0.312 to -0.229 | 177 ps (addr_q) |
 
-From the CI run of c01d431, with the sequencer's kit cells extracted.
-macro_cells runs nominal devices at a 50 ps step limit, and macro_cosim
-samples mismatch in every device, the sequencer's kit cells included, at a
-100 ps limit; in a scratch pair of runs of the checkerboard at tt with an
-earlier sequencer, the 100 ps limit moved wl_en by +58 ps and sae by +52 ps,
-part of the differences above (21 to 100 ps for wl_en, 27 to 161 ps for
-sae); the rest, and the addr_q differences, were not traced further than the
-two patterns. The latest addr_q bit settles at least 0.985 ns before wl_en
-rises in every run (ss, macro_cosim's second sample). Every checkerboard run
-read all 256 bits right; its smallest split was 255.6 mV (fs, second
-sample).
+From the CI run of 95b404e, with the sequencer's kit cells extracted.
+macro_cells runs nominal devices at a 50 ps step limit with every device
+evaluated at every step, and macro_cosim samples mismatch in every device,
+the sequencer's kit cells included, at a 100 ps limit with device bypass
+(design notes, section 1.6); in a scratch pair of runs of the checkerboard
+at tt with an earlier sequencer, the 100 ps limit moved wl_en by +58 ps and
+sae by +52 ps, and in scratch copies of this tree's run at tt bypass moved
+wl_en by +2 ps, parts of the differences above (18 to 83 ps for wl_en, 37
+to 164 ps for sae); the rest, and the addr_q differences, were not traced
+further than the two patterns. The latest addr_q bit settles at least
+0.953 ns before wl_en rises in every run (ss, macro_cosim's second sample).
+Every checkerboard run read all 256 bits right; its smallest split was
+221.3 mV (fs, second sample).
 
 ### Sequencer logic
 
@@ -260,7 +264,7 @@ edge and the 21 input latches once an access, and no clock gate cell is left
 (design notes, section 7.8). Outside an access, in a low phase with cs high,
 addr_q and din_q may follow the inputs; wl_en and wd_en are low then. The
 logic is judged by two command benches of `signoff/lonbit.toml`, each run
-once; the figures are those of the CI run of c01d431:
+once; the figures are those of the CI run of 95b404e:
 
 | row | limit | figure | bench |
 |---|---|---|---|
@@ -320,7 +324,7 @@ and for one whose bit differs, integrates the fitted read current under the
 far column's own wordline waveform in each read, and takes each read's
 kickback from a deck of one extracted column started at the model's split and
 driven by the macro's own sense enable in that read (design notes, section
-7.2). In the CI run of c01d431, at the far column:
+7.2). In the CI run of 95b404e, at the far column:
 
 | corner | transistors (mV) | model (mV) | model less transistors | read capacitance (fF) | kickback (mV) |
 |---|---|---|---|---|---|
@@ -342,7 +346,7 @@ or energy.
 
 Every row of the specification is measured and met. `signoff/pending`,
 which CI prints, holds two rows of the plan's own figures: the whole CI run
-took 304.6 CPU minutes on this session's host against the 180 that the
+took 291.7 CPU minutes on this session's host against the 180 that the
 plan's section 9 allows (section 8), and energy per access at tt is 5.53 pJ
 against the 5.4 pJ at which the plan's section 8 holds it. The stretch
 access time (3.65 ns at ss against 3.0 ns, missed by 0.65 ns) is missed and
@@ -484,78 +488,74 @@ datasheet's plots from a named sign-off run and a named sampling run.
 
 ## 8. Run time
 
-The last `.ci/run`, of commit c01d431 on a clean clone with nothing beside
-it, took 9,517 s (158.6 minutes) of wall time on 8 cores of this session's
-host and ended with `SIGNOFF PASS column` and `SIGNOFF PASS lonbit`. With no
-`../shared` beside the clone, signoff's lock check had nothing to compare
-and said so (N/A); `signoff run signoff/lonbit.toml --only lock` and the
-same on `signoff/column.toml`, in a clone with the shared folder beside it,
-passed the lock check on the committed limits. `.ci/run` starts itself again
-under `lonbit.bench.runcost total`, which reaps every process under it and
-counts the user and system time of all of them, and `lonbit.bench.runcost
-watch` sampled every ngspice process under sign-off from /proc once a
-second. The run printed:
+The last `.ci/run`, of commit 95b404e on a clean clone with `../shared`
+beside it, took 8,602 s (143.4 minutes) of wall time on 8 cores of this
+session's host and ended with `SIGNOFF PASS column` and `SIGNOFF PASS
+lonbit`, the lock check passing on both configurations. `.ci/run` starts
+itself again under `lonbit.bench.runcost total`, which reaps every process
+under it and counts the user and system time of all of them, and
+`lonbit.bench.runcost watch` sampled every ngspice process under sign-off
+from /proc once a second. `make test` runs beside sign-off (354 passed,
+1 xfailed, the listed miss). The run printed:
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 179.4 | 2.48 |
-| macro_cells | 22 | 36.6 | 2.48 |
-| macro_onehot | 1 | 16.6 | 2.13 |
-| sense_offset | 150 | 11.1 | 0.05 |
-| cell_margins | 300 | 6.3 | 0.03 |
-| column_readback | 10 | 5.9 | 0.33 |
-| cell_margins (fault) | 300 | 5.7 | 0.03 |
-| column_readback (fault) | 5 | 2.9 | 0.33 |
-| standby | 1 | 1.5 | 2.47 |
-| row_decoder | 5 | 1.1 | 0.24 |
-| margin_model | 12 | 0.2 | 0.03 |
-| all | 822 | 267.2 | |
+| macro_cosim | 16 | 154.5 | 2.48 |
+| macro_cells | 23 | 47.4 | 2.48 |
+| sense_offset | 150 | 12.9 | 0.05 |
+| macro_onehot | 1 | 7.9 | 2.12 |
+| cell_margins | 300 | 7.3 | 0.03 |
+| column_readback | 10 | 7.2 | 0.33 |
+| cell_margins (fault) | 300 | 7.0 | 0.03 |
+| column_readback (fault) | 5 | 3.7 | 0.33 |
+| standby | 1 | 2.2 | 2.47 |
+| row_decoder | 5 | 1.0 | 0.24 |
+| margin_model | 14 | 0.2 | 0.03 |
+| all | 825 | 251.2 | |
 
-The whole run took 304.6 CPU minutes over every process (18,017.2 s of user and 256.7 s of system time), so on a 2-core machine it takes at least 152.3 minutes.
+The whole run took 291.7 CPU minutes over every process (17,264.4 s of user and 237.4 s of system time), so on a 2-core machine it takes at least 145.8 minutes.
 
 macro_cells' count holds its five macro runs and the short ngspice runs of
-its read path post (two sweeps, the capacitance deck and the sense deck at
-each corner). The 37.4 CPU minutes that the sampler did not see went to the
-build, `make size-check` and `make test`, the OpenROAD flow and the cocotb
-bench (each twice, once for its planted fault), signoff's DRC, LVS and
+its read path post. The 40.5 CPU minutes that the sampler did not see went
+to the build, `make size-check` and `make test`, the OpenROAD flow and the
+cocotb bench (each twice, once for its planted fault), signoff's DRC, LVS and
 extraction, the kit cells' extraction, signoff and the posts themselves, and
 any short run that ended between two samples.
 
-This session's host is slower than the host of the earlier runs: benches
-whose circuits have not changed since the CI run of fe8130b took 2.1 times
-the CPU time here (sense_offset, 150 runs, 11.1 against 5.4 minutes) and
-2.7 times (column_readback, 10 runs, 5.9 against 2.2 minutes). On the
-earlier host the CI run of affd6d4, with the sequencer's kit cells extracted
-and the rebuilt sequencer, took 201.3 CPU minutes (macro_cosim 120.0,
-macro_cells 35.3), against 181.7 for fe8130b with the kit's plain netlists.
-The levers taken before, each measured side by side and each kept or
-dropped with its figures, are in the design notes, section 1.4: bench
-sources that set no breakpoints, both nodes of each bistable held, no `.ic`
-on array cells that a pattern writes before it reads them, fine steps only
-around each read of macro_cells, a write driver with fewer devices, and two
-sign-off runs at a time.
+Against the CI run of c01d431 on the same host (304.6 CPU minutes, 9,517 s),
+macro_cosim took 154.5 CPU minutes against 179.4 and macro_onehot 7.9
+against 16.6: the two benches that judge bits read alone now skip the
+devices whose terminals hold still (bypass), and macro_onehot no longer runs
+at the trtol of 1 that ngspice sets for its XSPICE devices (design notes,
+section 1.6). The benches that did not change ran slower in this run than in
+that one: macro_cells 47.4 against 36.6 CPU minutes, sense_offset 12.9
+against 11.1 and column_readback 7.2 against 5.9, with the same figures, so
+the host ran 16 to 30 % slower in this run than in that one, and the two
+runs' CPU minutes compare only bench by bench. The landing CI of
+0250b29 (the circuits of c01d431) stopped at its 7,200 s limit inside
+lonbit's sign-off after 14,563 CPU seconds on two cores.
 
 Against the plan (architecture, section 9) and the 120 minutes that CI has
 on a machine of two cores:
 
 | target | plan | this run | status |
 |---|---|---|---|
-| CPU time of the whole run, this host | at most 180 min, aim 130 min | 304.6 min | missed by 124.6 min; 201.3 min on the earlier host, missed by 21.3 min |
-| 2 cores as fast as this host | 120 min | at least 152.3 min by CPU time over 2 cores | missed by that bound, not tried on 2 cores |
-| 2 cores 1.7 times slower than this host | 120 min | at least 259 min by the same bound | missed |
-| wall time on 8 cores | 45 min | 158.6 min | missed: sign-off runs two at a time |
+| CPU time of the whole run, this host | at most 180 min, aim 130 min | 291.7 min | missed by 111.7 min |
+| 2 cores as fast as this host | 120 min | at least 145.8 min by CPU time over 2 cores | missed by that bound, not tried on 2 cores |
+| 2 cores 1.7 times slower than this host | 120 min | at least 248 min by the same bound | missed |
+| wall time on 8 cores | 45 min | 143.4 min | missed: sign-off runs two at a time |
 | memory held by simulations | 20 GB at any moment | at most two macro runs at once, 2 x 2.48 GiB, a bound from the per-run peaks | met |
 
-The sixteen checkerboard runs are 59 % of the whole run, at 3,304 to 3,443
-time points each, nearly all of them set by the 100 ps step limit; a 200 ps
-limit broke the kit-cell sequencer's address registers (design notes,
-section 1.4), and every device of the macro, each extracted kit cell's
-devices and capacitors among them, is evaluated at every point. Levers not
-yet taken: macro_onehot co-simulates the RTL sequencer, and its run takes
-7,384 time points against the checkerboard's 3,366 at tt over the same
-325 ns (16.6 CPU minutes for one run), and where the extra points fall was
-not traced; and each macro run loads the kit's 48 binned model cards for
-every device (design notes, section 1.3).
+The sixteen checkerboard runs are 53 % of the whole run; every device of the
+macro, each extracted kit cell's devices and capacitors among them, is
+loaded at each Newton iteration, and in a scratch copy of the run at tt
+79 % of the analysis went to that load. Levers measured and not taken, each with its figures in the
+design notes (sections 1.2, 1.4 and 1.6): step limits of 150 and 200 ps
+(the post refused every ff sample at 150 ps), reltol and trtol, Gear
+integration, merged wiring capacitors, resistive bench drivers, noopiter,
+and a fitted Jacobian for the size check's fits. Levers not yet taken: each
+macro run loads the kit's 48 binned model cards for every device (design
+notes, section 1.3), and each spends about 28 s expanding its netlist.
 
 ## 9. Drawn column
 
