@@ -28,9 +28,10 @@ Xsequencer clk rst_n cs we a0 a1 a2 a3
 * Run
 * ----------------------------------------------------------------------------
 * The step limit is 100 ps, where macro_cells keeps 50 ps for its timing and
-* energy figures, and a device whose terminal voltages moved less than the
-* tolerances since its last evaluation is not evaluated again (bypass), which
-* macro_cells does not use either. This bench judges bits read. Five copies of
+* energy figures (design notes, section 1.2). A device whose terminal
+* voltages moved less than the tolerances since its last evaluation is not
+* evaluated again (bypass); macro_cells evaluates every device. This bench
+* judges bits read. Five copies of
 * this run at tt side by side: 651 s of analysis with every device evaluated,
 * 542 s with bypass, both reading every bit right; the smallest split went
 * from 329.3 to 315.5 mV and wl_en from 0.915 to 0.917 ns after e0. A 150 ps

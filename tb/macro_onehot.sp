@@ -29,8 +29,9 @@ Xsequencer clk rst_n cs we a0 a1 a2 a3
 * the circuit ngspice lowers trtol from 7 to 1 unless xtrtol is set, and the
 * run then took 7,056 time points at tt against 3,711 with xtrtol = 7 (150 ps
 * limit and bypass in both, each reading every bit right), so the control
-* section sets it back to the 7 of every other bench (design notes, section
-* 1.6).
+* section sets it back to the 7 of every other bench. At this deck's 100 ps
+* the CI run of 95b404e took 4,491 time points and 7.9 CPU minutes, reading
+* every bit right (design notes, section 1.6).
 
 .option bypass=1
 
