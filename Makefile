@@ -38,11 +38,10 @@ test: build build/model/fits.npz
 checkerboard: build
 	$(SIGNOFF) sim signoff/lonbit.toml macro_cosim --corner tt --samples 0
 
-# A macro run holds up to about 3 GB, and macro runs at once slow each other
-# through memory: the checkerboard at tt took 437 CPU seconds four at a time
-# in a CI run and 396 two at a time (design notes, section 1.4). Sign-off runs
-# two at a time, as a machine of two cores runs it.
-SIGNOFF_JOBS ?= $(shell jobs=$$(nproc); [ $$jobs -gt 2 ] && jobs=2; echo $$jobs)
+# Sign-off runs as many runs at once as the machine has CPUs, at most four
+# (mk/signoff_jobs.sh): a macro run holds up to about 3 GB, and macro runs at
+# once slow each other through memory (design notes, sections 1.4 and 1.6).
+SIGNOFF_JOBS ?= $(shell sh mk/signoff_jobs.sh)
 
 signoff: build build/model/fits.npz
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done

@@ -473,8 +473,9 @@ make test             # builds everything, then runs the pytest suite
 ```
 
 `make signoff` runs the whole sign-off on each configuration in `signoff/`
-(`lonbit.toml` and `column.toml`), as CI does (`.ci/run`), two runs at a
-time; `SIGNOFF_JOBS=N` sets another count. `make layout`
+(`lonbit.toml` and `column.toml`), as CI does (`.ci/run`), as many runs at
+once as the machine has CPUs, at most four (`mk/signoff_jobs.sh`);
+`SIGNOFF_JOBS=N` sets another count. `make layout`
 writes `build/gds/column.gds`, and `make layout-png` renders the picture of
 section 9 from it. `make size` repeats the sizing run of the margin model, and
 `make size-check` fails unless it returns the sizes committed in
