@@ -17,12 +17,14 @@ CASES = Path(__file__).parent / "cases" / "runcost"
 TICKS = os.sysconf("SC_CLK_TCK")
 
 
-def fake_process(proc, pid, command, cwd, user_ticks, system_ticks, peak_kib, name="ngspice", parent=0):
+def fake_process(proc, pid, command, cwd, user_ticks, system_ticks, peak_kib, name="ngspice", parent=0,
+                 flags=0):
     folder = proc / str(pid)
     folder.mkdir(parents=True)
     (folder / "cmdline").write_bytes(b"\0".join(word.encode() for word in command) + b"\0")
     (folder / "cwd").symlink_to(cwd)
-    fields = ["S", str(parent)] + ["0"] * 9 + [str(user_ticks), str(system_ticks)] + ["0"] * 30
+    fields = (["S", str(parent)] + ["0"] * 4 + [str(flags)] + ["0"] * 4
+              + [str(user_ticks), str(system_ticks)] + ["0"] * 30)
     (folder / "stat").write_text(f"{pid} ({name} run) " + " ".join(fields) + "\n")
     (folder / "status").write_text(f"Name:\t{name}\nVmPeak:\t 9999999 kB\nVmHWM:\t {peak_kib} kB\n")
     return folder
@@ -84,6 +86,25 @@ def test_process_that_ended_while_read_is_passed_over(tmp_path):
     (folder / "status").write_text("Name:\tngspice\nState:\tR (running)\n")
     with pytest.raises(runcost.CostError, match="VmHWM"):
         runcost.read_process(folder)
+
+
+def test_process_in_its_exit_path_is_passed_over(tmp_path):
+    # running its exit path (PF_EXITING, 0x4, among other flags), its memory
+    # already given up
+    folder = fake_process(tmp_path, 13, ["ngspice", "-b", "run.sp"], tmp_path, 1, 1, 10,
+                          flags=0x404044)
+    (folder / "status").write_text("Name:\tngspice\nState:\tR (running)\n")
+    assert runcost.read_process(folder) is None
+    # the same flags less PF_EXITING still fail
+    other = fake_process(tmp_path, 14, ["ngspice", "-b", "run.sp"], tmp_path, 1, 1, 10,
+                         flags=0x404040)
+    (other / "status").write_text("Name:\tngspice\nState:\tR (running)\n")
+    with pytest.raises(runcost.CostError, match="VmHWM"):
+        runcost.read_process(other)
+    # an exiting process whose memory lines are still there keeps its record
+    kept = fake_process(tmp_path, 15, ["ngspice", "-b", "run.sp"], tmp_path, 2 * TICKS, 0, 700,
+                        flags=0x404044)
+    assert runcost.read_process(kept) == (str(tmp_path / "run.sp"), pytest.approx(2.0), 700)
 
 
 def test_short_stat_fails(tmp_path):

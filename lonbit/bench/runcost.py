@@ -21,6 +21,8 @@ TOTAL_FIELDS = ("exit_status", "wall_seconds", "user_seconds", "system_seconds",
 PR_SET_CHILD_SUBREAPER = 36
 FORWARDED = (signal.SIGTERM, signal.SIGINT, signal.SIGHUP, signal.SIGQUIT)
 SMALL_CORES = 2
+# flag of a process in its exit path, in field 9 of /proc/PID/stat
+PF_EXITING = 0x4
 
 
 class CostError(ValueError):
@@ -57,6 +59,7 @@ def read_process(folder):
         raise CostError(f"{folder}/stat: {len(fields) + 2} fields, at least 15 expected")
     ticks = os.sysconf("SC_CLK_TCK")
     cpu = (int(fields[11]) + int(fields[12])) / ticks
+    exiting = bool(int(fields[6]) & PF_EXITING)
 
     peak = None
     state = None
@@ -71,9 +74,10 @@ def read_process(folder):
                 raise CostError(f"{folder}/status: unreadable line {line!r}")
             peak = int(parts[1])
     if peak is None:
-        # A run that ends while it is read leaves a zombie with no memory
-        # lines; its previous sample stands.
-        if state in ("Z", "X"):
+        # A run that ends while it is read gives up its memory, and with it
+        # the memory lines, in its exit path (PF_EXITING set) before it
+        # becomes a zombie; its previous sample stands.
+        if state in ("Z", "X") or exiting:
             return None
         raise CostError(f"{folder}/status: no VmHWM line")
     return str(deck), cpu, peak
