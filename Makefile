@@ -40,7 +40,7 @@ checkerboard: build
 
 # Sign-off runs as many runs at once as the machine has CPUs, at most four
 # (mk/signoff_jobs.sh): a macro run holds up to about 3 GB, and macro runs at
-# once slow each other through memory (design notes, sections 1.4 and 1.6).
+# once slow each other through memory (design notes, sections 1.4 and 1.7).
 SIGNOFF_JOBS ?= $(shell sh mk/signoff_jobs.sh)
 
 signoff: build build/model/fits.npz

@@ -204,8 +204,9 @@ The write driver and the control clock gate of section 4.6 also took
 devices out of every macro run. The step limits of section 1.2 (100 ps for
 macro_cosim and macro_onehot, 50 ps for macro_cells) stand. Bypass was
 tried again, and kept for the two benches that judge bits read alone, once
-the sequencer's kit cells were extracted (section 1.6). The README's cost
-table gives the whole CI run's CPU time with these levers in.
+the sequencer's kit cells were extracted (section 1.6), and the count of
+runs at once became the machine's CPUs, at most four (section 1.7). The
+README's cost table gives the whole CI run's CPU time with these levers in.
 
 1.5 Convergence of the smallest split
 -------------------------------------
@@ -358,6 +359,76 @@ macro_cosim 154.5 against 179.4 CPU minutes, macro_onehot 7.9 against 16.6,
 with every one of the sixteen checkerboard runs reading all 256 bits right.
 The benches that did not change took 16 to 30 % more CPU time than in the
 run of c01d431, with the same figures, so the host was slower in this run.
+
+1.7 Sign-off on every CPU of the landing machine
+------------------------------------------------
+
+The landing CI of e66733f (the circuits and decks of 95b404e) stopped at
+its 7,200 s limit again, after lonbit's goals and before its planted
+faults, having counted 15,108 CPU seconds; the run before had counted
+14,563. Two CPUs cannot give more than 14,400 CPU seconds in 7,200 s, so the
+landing machine has at least three, while ``make signoff`` ran two runs at
+once whatever ``nproc`` said.
+
+Further cuts of the checkerboard runs were tried first, on scratch copies
+of the CI run's macro_cosim decks, up to six at once, with ngspice's own
+counts (``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run
+     - Result
+     - Kept
+   * - 200 ps step limit and bypass
+     - whole run at tt, ss sample 1 and ff sample 1
+     - 17,456 iterations at tt against 21,337 at 100 ps; ff sample 1 read
+       71 bits wrong, and at ss sample 1 wl_en and sae came 116 and 203 ps
+       later than at 100 ps
+     - no
+   * - 400 ps step limit and bypass
+     - as above
+     - at each of the three the post found a read in which wl_en or sense
+       enable never crossed vdd/2
+     - no
+   * - itl4 of 5 or 30; abstol 1e-10; vntol 1e-5; reltol 3e-3
+     - first 65 ns at tt
+     - 4,119, 4,119, 4,139, 4,052 and 3,931 iterations against 4,119
+     - no
+   * - trtol 1; Gear integration
+     - first 65 ns at tt
+     - 9,335 and 5,397 iterations against 4,119
+     - no
+   * - ``noopiter``
+     - whole runs
+     - 12 s and 13 s of operating point at tt and ff against 17 s and 5 s
+     - no
+
+The first 2.4 ns of ff sample 1, before the first clock edge, took 2.2
+Newton iterations a time point, and the first 65 ns about 6 at tt and at
+ff, so the run's cost lies at the clock and access edges rather than in
+the step limit. A 200 ps limit reads
+wrong at ff, so the 100 ps limit of macro_cosim and macro_onehot stands as
+the bound of the runs' accuracy, not only of the post's.
+
+``make signoff`` now runs as many runs at once as ``nproc`` gives, lowered
+to the cgroup's CPU quota where one is set, and at most four
+(``mk/signoff_jobs.sh``). Each run slows as more share the memory: in
+section 1.4 a macro_cosim run at tt took 437 CPU s four at once against 396
+two at once, and in an earlier tree 955 s about seven at once against 802 s
+two at once. Four macro runs hold at most about 11 GB, inside the plan's
+20 GB. A machine of two CPUs runs two at once, as before.
+
+The first clean-clone CI run of d472b8e on this host, four runs at a time,
+stopped in lonbit's planted faults when the cost sampler found a
+cell_margins run with no VmHWM line in its status while its state was
+still R: a process gives up its memory, and the memory lines with it, in
+its exit path once the kernel has set PF_EXITING, before it becomes a
+zombie. The sampler now passes over such a run, as it did a zombie, and
+keeps its previous sample. The clean-clone run of 9a6c18c then passed both
+configurations in 4,514 s against 8,602 s for 95b404e, in 266.5 CPU
+minutes against 291.7, with the same figures (README, section 8).
 
 2. Sequencer
 ============

@@ -3,11 +3,10 @@
 # signoff_jobs.sh   how many sign-off runs go at once
 # ============================================================================
 # The CPUs that this process may run on (nproc, which follows its affinity),
-# fewer where the cgroup sets a CPU quota, and at most four: macro runs slow
-# each other through memory, and four at once gave the most runs an hour in
-# the measurements of design notes, section 1.4 (four macro_cosim runs at tt
-# at once took 437 CPU s each, two at once 396 s, about seven at once 955 s).
-# Four macro runs hold at most about 11 GB.
+# fewer where the cgroup sets a CPU quota, and at most four. Macro runs slow
+# each other through memory (design notes, sections 1.4 and 1.7: a
+# macro_cosim run at tt took 437 CPU s four at once against 396 s two at
+# once), and four macro runs hold at most about 11 GB.
 
 set -eu
 
