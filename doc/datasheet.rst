@@ -12,7 +12,7 @@ says otherwise, the run is the clean-clone ``.ci/run`` of commit 95b404e
 (``signoff run`` on ``signoff/lonbit.toml`` and ``signoff/column.toml``, and
 ``make size-check`` for the model's sizing figures), whose figures outside
 macro_cosim and macro_onehot equal those of the run of c01d431, from which
-the plots were drawn. The clean-clone run of 9a6c18c, with the same
+the plots were drawn. The clean-clone runs of 9a6c18c and f2cbe07, with the same
 circuits and decks and four sign-off runs at a time, printed the same
 figures of the specification's rows, the read path, the sequencer's timing
 and the planted faults (README, section 8). "Extracted" means that
@@ -905,7 +905,8 @@ are met with little room, missed against aims, or not done.
   sequencer, so its access time and energy are partial (section 7).
 * The model's write margin sigma from its sensitivities is 15 to 22 % below
   the transistors' (section 6).
-* The whole CI run took 266.5 CPU minutes on this session's host (the run
-  of 9a6c18c), against at most 180 and an aim of 130 (README, section 8).
+* The whole CI run took 218.7 CPU minutes on this session's host (the run
+  of f2cbe07; 266.5 for 9a6c18c), against at most 180 and an aim of 130
+  (README, section 8).
 * The routed sequencer is not simulated in the macro benches, and only the
   column is drawn.

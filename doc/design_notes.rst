@@ -429,6 +429,8 @@ zombie. The sampler now passes over such a run, as it did a zombie, and
 keeps its previous sample. The clean-clone run of 9a6c18c then passed both
 configurations in 4,514 s against 8,602 s for 95b404e, in 266.5 CPU
 minutes against 291.7, with the same figures (README, section 8).
+The run of f2cbe07 (documents and comments changed) took 3,754 s and
+218.7 CPU minutes with the same figures.
 
 2. Sequencer
 ============

@@ -117,8 +117,8 @@ Every figure below comes from the `.ci/run` of commit 95b404e on a clean
 clone (`signoff run` on `signoff/lonbit.toml` and `signoff/column.toml`, and
 `make size-check` for the two model lines); outside macro_cosim and
 macro_onehot, whose solver settings changed (design notes, section 1.6),
-each equals that of the CI run of c01d431. The clean-clone run of 9a6c18c,
-with the same circuits and decks and four sign-off runs at a time, printed
+each equals that of the CI run of c01d431. The clean-clone runs of 9a6c18c
+and f2cbe07, with the same circuits and decks and four sign-off runs at a time, printed
 the same figures in the table below, in the read path and sequencer timing
 tables and for the planted faults (section 8). The previous column gives the
 figure of the CI run of commit fe8130b, which simulated the sequencer's kit
@@ -349,7 +349,7 @@ or energy.
 
 Every row of the specification is measured and met. `signoff/pending`,
 which CI prints, holds two rows of the plan's own figures: the whole CI run
-took 266.5 CPU minutes on this session's host against the 180 that the
+took 218.7 CPU minutes on this session's host against the 180 that the
 plan's section 9 allows (section 8), and energy per access at tt is 5.53 pJ
 against the 5.4 pJ at which the plan's section 8 holds it. The stretch
 access time (3.65 ns at ss against 3.0 ns, missed by 0.65 ns) is missed and
@@ -492,8 +492,8 @@ datasheet's plots from a named sign-off run and a named sampling run.
 
 ## 8. Run time
 
-The last `.ci/run`, of commit 9a6c18c on a clean clone with `../shared`
-beside it, took 4,514 s (75.2 minutes) of wall time on 8 cores of this
+The last `.ci/run`, of commit f2cbe07 on a clean clone with `../shared`
+beside it, took 3,754 s (62.6 minutes) of wall time on 8 cores of this
 session's host and ended with `SIGNOFF PASS column` and `SIGNOFF PASS
 lonbit`, the lock check passing on both configurations. Sign-off ran four
 runs at a time (`mk/signoff_jobs.sh`: the machine's CPUs, at most four).
@@ -505,39 +505,39 @@ sign-off from /proc once a second. `make test` runs beside sign-off
 
 | bench | runs | CPU (min) | peak memory of one run (GiB) |
 |---|---|---|---|
-| macro_cosim | 16 | 148.2 | 2.48 |
-| macro_cells | 21 | 41.3 | 2.48 |
-| sense_offset | 150 | 11.9 | 0.05 |
-| macro_onehot | 1 | 8.2 | 2.12 |
-| cell_margins | 297 | 5.6 | 0.03 |
-| column_readback | 10 | 5.1 | 0.33 |
-| cell_margins (fault) | 300 | 4.6 | 0.03 |
-| column_readback (fault) | 5 | 2.6 | 0.33 |
-| standby | 1 | 2.3 | 2.47 |
-| row_decoder | 5 | 0.9 | 0.24 |
-| margin_model | 13 | 0.2 | 0.03 |
-| all | 819 | 231.0 | |
+| macro_cosim | 16 | 128.8 | 2.48 |
+| macro_cells | 21 | 28.1 | 2.48 |
+| sense_offset | 150 | 8.7 | 0.05 |
+| macro_onehot | 1 | 7.0 | 2.12 |
+| cell_margins | 299 | 4.5 | 0.03 |
+| column_readback | 10 | 4.4 | 0.33 |
+| cell_margins (fault) | 300 | 3.7 | 0.03 |
+| column_readback (fault) | 5 | 2.1 | 0.33 |
+| standby | 1 | 1.4 | 2.47 |
+| row_decoder | 5 | 0.7 | 0.24 |
+| margin_model | 12 | 0.1 | 0.03 |
+| all | 820 | 189.6 | |
 
-The whole run took 266.5 CPU minutes over every process (15,767.1 s of user and 220.2 s of system time), so on a 2-core machine it takes at least 133.2 minutes.
+The whole run took 218.7 CPU minutes over every process (12,925.2 s of user and 196.9 s of system time), so on a 2-core machine it takes at least 109.4 minutes.
 
 macro_cells' count holds its five macro runs and the short ngspice runs of
-its read path post. The sampler saw fewer runs than sign-off made (297 of
-cell_margins' 300 decks, 21 of macro_cells' 25, 13 of margin_model's 15): a run
-that ends between two samples is not seen. The 35.5 CPU minutes that it did
-not see went to the build, `make size-check` and `make test`, the OpenROAD
-flow and the cocotb bench (each twice, once for its planted fault),
+its read path post. The sampler saw fewer runs than sign-off made (299 of
+cell_margins' 300 decks, 21 of macro_cells' 25, 12 of margin_model's 15): a
+run that ends between two samples is not seen. The 29.1 CPU minutes that it
+did not see went to the build, `make size-check` and `make test`, the
+OpenROAD flow and the cocotb bench (each twice, once for its planted fault),
 signoff's DRC, LVS and extraction, the kit cells' extraction, signoff and
 the posts themselves, and those short runs.
 
 The circuits and decks are those of the CI run of 95b404e (291.7 CPU
 minutes, 8,602 s, two runs at a time), and the figures of the
 specification's table, of section 3's read path and sequencer timing tables
-and of the planted faults came out the same. macro_cosim took 148.2 CPU
-minutes against 154.5, macro_cells 41.3 against 47.4, macro_onehot 8.2
-against 7.9, standby 2.3 against 2.2 and sense_offset 11.9 against 12.9,
-and the shorter benches 10 to 34 % less: with four runs at once this run took no more CPU time than that one
-with two, on the same host on another day, and the two runs' CPU minutes
-compare only bench by bench. The landing CI of
+and of the planted faults came out the same. The run of 9a6c18c, the same
+tree but for documents and comments and also four at a time, took 266.5 CPU
+minutes and 4,514 s on the same host earlier that day, with the same
+figures: macro_cosim 148.2 CPU minutes against 128.8 here, macro_cells 41.3
+against 28.1. This host's speed moves that much from run to run, so CPU
+minutes of different runs compare only bench by bench. The landing CI of
 e66733f (the circuits and decks of 95b404e) stopped at its 7,200 s limit
 after lonbit's goals and before its planted faults, having counted 15,108
 CPU seconds, more than two CPUs can give in that time; sign-off ran two
@@ -548,13 +548,13 @@ on a machine of two cores:
 
 | target | plan | this run | status |
 |---|---|---|---|
-| CPU time of the whole run, this host | at most 180 min, aim 130 min | 266.5 min | missed by 86.5 min |
-| 2 cores as fast as this host | 120 min | at least 133.2 min by CPU time over 2 cores | missed by that bound, not tried on 2 cores |
-| 2 cores 1.7 times slower than this host | 120 min | at least 226.5 min by the same bound | missed |
-| wall time on 8 cores | 45 min | 75.2 min | missed: sign-off runs at most four at a time |
+| CPU time of the whole run, this host | at most 180 min, aim 130 min | 218.7 min (266.5 in the run of 9a6c18c) | missed by 38.7 min |
+| 2 cores as fast as this host | 120 min | at least 109.4 min by CPU time over 2 cores (133.2 for 9a6c18c) | met by that bound in this run, not tried on 2 cores |
+| 2 cores 1.7 times slower than this host | 120 min | at least 185.9 min by the same bound | missed |
+| wall time on 8 cores | 45 min | 62.6 min | missed: sign-off runs at most four at a time |
 | memory held by simulations | 20 GB at any moment | at most four macro runs at once, 4 x 2.48 GiB, a bound from the per-run peaks | met |
 
-The sixteen checkerboard runs are 56 % of the whole run; every device of the
+The sixteen checkerboard runs are 59 % of the whole run; every device of the
 macro, each extracted kit cell's devices and capacitors among them, is
 loaded at each Newton iteration, and in a scratch copy of the run at tt
 79 % of the analysis went to that load. Before its first clock edge the run
